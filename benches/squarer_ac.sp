@@ -1,0 +1,42 @@
+row-4 squarer bandwidth at a dc input, the divider balanced at Idc = 10 uA and then held
+.include estimator.inc
+.param idc=10u vs=0 rhold=1e12 yhold=1.1
+
+* y is held at its balanced value during the ac run, because the closed
+* divider loop would hold the squarer output node down below crossover
+Vhold yheld 0 {yhold}
+Rhold xdut.y yheld {rhold}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach phase 0 1
+  foreach level 0.25 0.5
+    alterparam chop_start = $phase
+    alterparam vdiff = $level
+    alterparam rhold = 1e12
+    reset
+    op
+    let balanced = v(xdut.y)
+    alterparam yhold = $&balanced
+    alterparam rhold = 1m
+    reset
+    ac dec 20 10k 1g
+    let response = v(xdut.lp) - v(xdut.ln)
+    if $phase = 0
+      set phase_name = low
+    else
+      set phase_name = high
+    end
+    if $level = 0.25
+      set level_name = mv250
+    else
+      set level_name = mv500
+    end
+    wrdata squarer_{$phase_name}_{$level_name}.txt real(response) imag(response)
+    destroy all
+  end
+end
+.endc
+.end

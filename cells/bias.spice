@@ -1,0 +1,68 @@
+* bias: wide-swing cascode sinks from IREF and ratio references from VDD
+.subckt bias VDD VSS IREF IBT IBS IBG IBO VREFT VCMY VREFO
+
+* reference branch
+* IREF*RCAS sets the mirror drain about 0.2 V above ground, so the
+* cascode gate can sit at IREF without a second bias branch
+XMC0 ncas0 IREF nd0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN0 nd0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRCAS IREF ncas0 VSS sky130_fd_pr__res_high_po w=1 l=58
+XRSH ncas0 vbn VSS sky130_fd_pr__res_high_po w=1 l=1
+
+* 10 uA sinks, one per block; 32 um^2 mirrors keep the tails matched to 1%
+XMN1 nd1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 IBT IREF nd1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2 nd2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 IBS IREF nd2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 nd3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3 IBG IREF nd3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN4 nd4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC4 IBO IREF nd4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference string, 18 units of about 4.6 kohm
+* VREFT = VDD/18 and VCMY = 11*VDD/18 follow the supply on purpose
+XS1 VSS VREFT VSS sky130_fd_pr__res_high_po w=1 l=18
+XS2 VREFT s2 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS3 s2 s3 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS4 s3 s4 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS5 s4 s5 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS6 s5 s6 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS7 s6 s7 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS8 s7 s8 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS9 s8 s9 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS10 s9 s10 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS11 s10 VCMY VSS sky130_fd_pr__res_high_po w=1 l=18
+XS12 VCMY s12 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS13 s12 s13 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS14 s13 s14 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS15 s14 s15 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS16 s15 s16 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS17 s16 s17 VSS sky130_fd_pr__res_high_po w=1 l=18
+XS18 s17 VDD VSS sky130_fd_pr__res_high_po w=1 l=18
+
+* quiet output reference
+* no block draws current from it, so OUTN stays free of the divider and attenuator currents on VCMY
+XO1 VSS o1 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO2 o1 o2 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO3 o2 o3 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO4 o3 o4 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO5 o4 o5 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO6 o5 o6 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO7 o6 o7 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO8 o7 o8 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO9 o8 o9 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO10 o9 o10 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO11 o10 VREFO VSS sky130_fd_pr__res_high_po w=1 l=70
+XO12 VREFO o12 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO13 o12 o13 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO14 o13 o14 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO15 o14 o15 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO16 o15 o16 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO17 o16 o17 VSS sky130_fd_pr__res_high_po w=1 l=70
+XO18 o17 VDD VSS sky130_fd_pr__res_high_po w=1 l=70
+
+* decoupling
+XCT VREFT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCY VCMY VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCO VREFO VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends bias

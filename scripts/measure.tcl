@@ -1,0 +1,305 @@
+# figures of the estimator's benches, computed from ngspice logs and wrdata files
+namespace eval measure {}
+
+proc measure::number {text} {
+    set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])$} $text -> mantissa suffix]} {
+        error "not a number: '$text'"
+    }
+    return [expr {$mantissa * [dict get $suffixes [string tolower $suffix]]}]
+}
+
+proc measure::read_file {path} {
+    if {![file readable $path]} {
+        error "missing input: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# lines "point: idc 2u vs 0.5 out 0.401" written by the law and function benches
+proc measure::points {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "point:*" [string trim $line]]} {
+            continue
+        }
+        set words [lrange [string trim $line] 1 end]
+        if {[llength $words] != 6 || [lindex $words 0] ne "idc" || [lindex $words 2] ne "vs" || [lindex $words 4] ne "out"} {
+            error "garbled point line: '$line'"
+        }
+        lappend found [dict create \
+            idc [number [lindex $words 1]] vs [number [lindex $words 3]] out [number [lindex $words 5]]]
+    }
+    if {![llength $found]} {
+        error "no point lines in the log"
+    }
+    return $found
+}
+
+# values printed as "name = number" by meas and print
+proc measure::value {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $line] -> word]} {
+            lappend found [number $word]
+        }
+    }
+    if {![llength $found]} {
+        error "no value '$name' in the log"
+    }
+    return [lindex $found end]
+}
+
+proc measure::zero_output {points idc} {
+    foreach point $points {
+        if {[dict get $point vs] == 0 && abs([dict get $point idc] - $idc) <= 1e-6 * $idc} {
+            return [dict get $point out]
+        }
+    }
+    error "no zero-vs point at idc $idc"
+}
+
+# error in dB of out - out(vs = 0) against k vs^2 / idc; nan where the difference has the wrong sign
+proc measure::law_errors {points k} {
+    if {$k <= 0} {
+        error "k must be positive"
+    }
+    set errors {}
+    foreach point $points {
+        dict with point {
+            if {$vs == 0} {
+                continue
+            }
+            set signal [expr {$out - [zero_output $points $idc]}]
+            set expected [expr {$k * $vs * $vs / $idc}]
+            if {$signal <= 0} {
+                lappend errors [list $idc $vs nan]
+            } else {
+                lappend errors [list $idc $vs [expr {abs(20.0 * log10($signal / $expected))}]]
+            }
+        }
+    }
+    if {![llength $errors]} {
+        error "no signal points"
+    }
+    return $errors
+}
+
+# k that minimises the summed squared dB error of the signal points
+proc measure::fit_k {points} {
+    set sum 0.0
+    set count 0
+    foreach point $points {
+        dict with point {
+            if {$vs == 0} {
+                continue
+            }
+            set signal [expr {$out - [zero_output $points $idc]}]
+            if {$signal <= 0} {
+                error "signal at idc $idc and vs $vs is not positive"
+            }
+            set sum [expr {$sum + log($signal * $idc / ($vs * $vs))}]
+            incr count
+        }
+    }
+    if {!$count} {
+        error "no signal points"
+    }
+    return [expr {exp($sum / $count)}]
+}
+
+proc measure::signal {points idc vs} {
+    foreach point $points {
+        if {abs([dict get $point idc] - $idc) <= 1e-6 * $idc && abs([dict get $point vs] - $vs) <= 1e-6 * $vs} {
+            return [expr {[dict get $point out] - [zero_output $points $idc]}]
+        }
+    }
+    error "no point at idc $idc and vs $vs"
+}
+
+# ratio errors of the main function: a tenth of the ambient and half the amplitude
+proc measure::function_errors {points} {
+    set base [signal $points 10e-6 0.5]
+    set bright [signal $points 100e-6 0.5]
+    set half [signal $points 10e-6 0.25]
+    set result {}
+    foreach {numerator denominator expected} [list $base $bright 20.0 $base $half [expr {20.0 * log10(4.0)}]] {
+        if {$numerator <= 0 || $denominator <= 0} {
+            lappend result nan
+        } else {
+            lappend result [expr {abs(20.0 * log10($numerator / $denominator) - $expected)}]
+        }
+    }
+    return $result
+}
+
+# wrdata file with a header: frequency real(x) imag(x)
+proc measure::response {path} {
+    set rows {}
+    set lines [split [string trim [read_file $path]] \n]
+    set header [lindex $lines 0]
+    if {[llength $header] != 3 || [lindex $header 0] ne "frequency"} {
+        error "$path: header is not 'frequency real imag'"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 3} {
+            error "$path: garbled row '$line'"
+        }
+        lassign $line frequency real imaginary
+        foreach word $line {
+            if {![string is double -strict $word]} {
+                error "$path: garbled row '$line'"
+            }
+        }
+        lappend rows [list $frequency $real $imaginary]
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two frequencies"
+    }
+    return $rows
+}
+
+proc measure::phase_deg {real imaginary} {
+    return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+}
+
+# phase margin at every unity crossing of |T|, the smallest one returned
+proc measure::phase_margin {rows} {
+    set margins {}
+    set previous {}
+    set unwrapped {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set gain [expr {hypot($real, $imaginary)}]
+        set phase [phase_deg $real $imaginary]
+        if {$unwrapped ne ""} {
+            while {$phase - $unwrapped > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $unwrapped < -180} { set phase [expr {$phase + 360}] }
+        }
+        set unwrapped $phase
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_gain last_phase
+            if {($last_gain - 1.0) * ($gain - 1.0) <= 0 && $last_gain != $gain} {
+                set fraction [expr {log($last_gain) / (log($last_gain) - log($gain))}]
+                set crossing [expr {$last_phase + $fraction * ($phase - $last_phase)}]
+                set margin [expr {180.0 + $crossing}]
+                while {$margin > 180} { set margin [expr {$margin - 360}] }
+                while {$margin <= -180} { set margin [expr {$margin + 360}] }
+                lappend margins $margin
+            }
+        }
+        set previous [list $frequency $gain $phase]
+    }
+    if {![llength $margins]} {
+        error "|T| never crosses unity"
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc measure::unity_frequency {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set gain [expr {hypot($real, $imaginary)}]
+        if {$previous ne ""} {
+            lassign $previous last_frequency last_gain
+            if {$last_gain >= 1.0 && $gain < 1.0} {
+                set fraction [expr {log($last_gain) / (log($last_gain) - log($gain))}]
+                return [expr {exp(log($last_frequency) + $fraction * (log($frequency) - log($last_frequency)))}]
+            }
+        }
+        set previous [list $frequency $gain]
+    }
+    error "|T| never falls through unity"
+}
+
+# first frequency above the reference where the gain is 3 dB below its value there
+proc measure::bandwidth {rows reference} {
+    set reference_gain ""
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set gain [expr {hypot($real, $imaginary)}]
+        if {$reference_gain eq ""} {
+            if {$frequency < $reference * (1 - 1e-9)} {
+                set previous [list $frequency $gain]
+                continue
+            }
+            if {![llength $previous] && $frequency > $reference * (1 + 1e-9)} {
+                error "the response starts above the reference frequency"
+            }
+            set reference_gain $gain
+            if {$reference_gain == 0} {
+                error "zero gain at the reference frequency"
+            }
+            set limit [expr {$reference_gain / sqrt(2.0)}]
+            set previous [list $frequency $gain]
+            continue
+        }
+        lassign $previous last_frequency last_gain
+        if {$gain < $limit && $last_gain >= $limit} {
+            set fraction [expr {log($last_gain / $limit) / log($last_gain / $gain)}]
+            return [expr {exp(log($last_frequency) + $fraction * (log($frequency) - log($last_frequency)))}]
+        }
+        set previous [list $frequency $gain]
+    }
+    error "the gain never falls 3 dB below its value at $reference Hz"
+}
+
+proc measure::gain_at {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) <= 1e-9 * $frequency} {
+            return [expr {hypot([lindex $row 1], [lindex $row 2])}]
+        }
+    }
+    error "no point at $frequency Hz"
+}
+
+# chopped offset from the two phase operating points, as a share of full scale
+proc measure::offset_pct {high low full_scale} {
+    if {$full_scale <= 0} {
+        error "full scale must be positive"
+    }
+    return [expr {abs(0.5 * ($high + $low)) / $full_scale * 100.0}]
+}
+
+proc measure::worst {values direction} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set worst ""
+    foreach value $values {
+        if {[string equal -nocase $value nan]} {
+            return nan
+        }
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+        if {$worst eq "" || ($direction eq "max" && $value > $worst) || ($direction eq "min" && $value < $worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# design constants: ".param name = value" lines of the generated file
+proc measure::constants {path} {
+    set found {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name word]} {
+            dict set found $name [number $word]
+        }
+    }
+    foreach name {k_fit full_scale} {
+        if {![dict exists $found $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $found
+}

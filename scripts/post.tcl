@@ -1,0 +1,120 @@
+# figures of one bench run, from the files that ngspice left in SIGNOFF_DIR
+source [file join [file dirname [info script]] measure.tcl]
+
+proc print {name value} {
+    puts "$name = $value"
+}
+
+proc responses {folder pattern} {
+    set files [lsort [glob -nocomplain -directory $folder $pattern]]
+    if {![llength $files]} {
+        error "no $pattern in $folder"
+    }
+    set result {}
+    foreach path $files {
+        dict set result [file rootname [file tail $path]] [measure::response $path]
+    }
+    return $result
+}
+
+proc post {mode folder constants_file} {
+    set log [measure::read_file [file join $folder run.log]]
+    switch -- $mode {
+        law {
+            set constants [measure::constants $constants_file]
+            foreach row [measure::law_errors [measure::points $log] [dict get $constants k_fit]] {
+                lassign $row idc vs error
+                puts "law point: idc $idc vs $vs error $error dB"
+                print error_db $error
+            }
+        }
+        function {
+            foreach error [measure::function_errors [measure::points $log]] {
+                print ratio_error_db $error
+            }
+        }
+        loop {
+            set margins {}
+            dict for {name rows} [responses $folder loop_*.txt] {
+                set margin [measure::phase_margin $rows]
+                puts "loop $name: crossover [format %.4g [measure::unity_frequency $rows]] Hz, margin [format %.2f $margin] deg"
+                lappend margins $margin
+            }
+            print pm_deg [measure::worst $margins min]
+        }
+        bandwidth {
+            set widths {}
+            dict for {name rows} [responses $folder gain_*.txt] {
+                set width [measure::bandwidth $rows 1e3]
+                puts "gain $name: -3 dB at [format %.4g $width] Hz"
+                lappend widths [expr {$width / 1e3}]
+            }
+            print bw_khz [measure::worst $widths min]
+        }
+        squarer {
+            set widths {}
+            set gains {}
+            dict for {name rows} [responses $folder squarer_*.txt] {
+                set width [measure::bandwidth $rows 1e4]
+                puts "squarer $name: -3 dB at [format %.4g $width] Hz"
+                lappend widths [expr {$width / 1e6}]
+                dict set gains $name [lindex [lindex $rows 0] 1]
+            }
+            foreach phase {low high} {
+                if {[dict exists $gains squarer_${phase}_mv250] && [dict exists $gains squarer_${phase}_mv500]} {
+                    set ratio [expr {[dict get $gains squarer_${phase}_mv500] / [dict get $gains squarer_${phase}_mv250]}]
+                    puts "squarer $phase: gain at 500 mV over gain at 250 mV is [format %.3f $ratio]"
+                }
+            }
+            print bw_mhz [measure::worst $widths min]
+        }
+        offset {
+            set constants [measure::constants $constants_file]
+            set high [measure::value $log out_high]
+            set low [measure::value $log out_low]
+            foreach phase {high low} {
+                set swing [expr {abs([measure::value $log y_$phase] - [measure::value $log vcmy_$phase])}]
+                if {$swing > 0.6} {
+                    error "the loop did not balance with CHOP $phase: y lies [format %.3f $swing] V from VCMY"
+                }
+            }
+            print out_pct [measure::offset_pct $high $low [dict get $constants full_scale]]
+        }
+        power {
+            set supply [measure::value $log supply_volts]
+            set total [measure::value $log supply_amps]
+            set photo [measure::value $log photo_amps]
+            if {$total <= 0 || $supply <= 0} {
+                error "supply current or voltage is not positive"
+            }
+            print supply_uw [expr {($total - $photo) * $supply * 1e6}]
+        }
+        startup {
+            set ramped [measure::value $log out_ramped]
+            set settled [measure::value $log out_settled]
+            if {$ramped <= 0 || $settled <= 0} {
+                print error_db nan
+            } else {
+                print error_db [expr {abs(20.0 * log10($ramped / $settled))}]
+            }
+        }
+        default {
+            error "unknown mode '$mode'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/post.tcl MODE"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {post [lindex $argv 0] $env(SIGNOFF_DIR) benches/constants.inc} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,165 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# two-pole loop a0 / ((1 + s/p1)(1 + s/p2)) written as wrdata rows
+proc two_pole {a0 p1 p2 {sign 1}} {
+    set rows {}
+    for {set decade 0} {$decade <= 80} {incr decade} {
+        set frequency [expr {1e3 * pow(10, $decade / 10.0)}]
+        set re1 1.0; set im1 [expr {$frequency / $p1}]
+        set re2 1.0; set im2 [expr {$frequency / $p2}]
+        set re [expr {$re1 * $re2 - $im1 * $im2}]
+        set im [expr {$re1 * $im2 + $im1 * $re2}]
+        set magnitude [expr {$re * $re + $im * $im}]
+        lappend rows [list $frequency [expr {$sign * $a0 * $re / $magnitude}] [expr {-$sign * $a0 * $im / $magnitude}]]
+    }
+    return $rows
+}
+
+# analytic margin of the two-pole loop, found by bisection on |T| = 1
+proc two_pole_margin {a0 p1 p2} {
+    set low 1e3; set high 1e11
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set gain [expr {$a0 / sqrt((1 + pow($middle / $p1, 2)) * (1 + pow($middle / $p2, 2)))}]
+        if {$gain > 1} { set low $middle } else { set high $middle }
+    }
+    expr {180.0 - (atan($middle / $p1) + atan($middle / $p2)) * 180.0 / acos(-1)}
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    puts $channel "frequency real(t) imag(t)"
+    foreach row $rows { puts $channel $row }
+    close $channel
+}
+
+test number-suffix {engineering suffixes} -body {
+    list [measure::number 2u] [measure::number 1meg] [measure::number 0.5] [measure::number 37u]
+} -result {2e-6 1000000.0 0.5 3.7e-5}
+
+test number-garbled {a garbled number fails} -body {
+    measure::number 2uu
+} -returnCodes error -match glob -result {not a number*}
+
+test law-known {law error of a known point, zero output subtracted} -body {
+    set errors [measure::law_errors [measure::points [measure::read_file $cases/law_run.log]] 3.2e-6]
+    set first [lindex $errors 0 2]
+    set second [lindex $errors 1 2]
+    # 0.4 against 0.4 is 0 dB, 0.0088 against 0.008 is 0.828 dB
+    list [close_to $first 0 1e-9] [close_to $second 0.8279 1e-3]
+} -result {1 1}
+
+test law-factor-two {a factor of 2 in k shows as 6 dB} -body {
+    set errors [measure::law_errors [measure::points [measure::read_file $cases/law_run.log]] 1.6e-6]
+    close_to [lindex $errors 0 2] 6.0206 1e-3
+} -result 1
+
+test law-sign {a signal of the wrong sign gives nan, not a pass} -body {
+    set points [list [dict create idc 2e-6 vs 0 out 0.5] [dict create idc 2e-6 vs 0.5 out 0.1]]
+    lindex [measure::law_errors $points 3.2e-6] 0 2
+} -result nan
+
+test law-missing-zero {a missing zero-vs point fails} -body {
+    measure::law_errors [list [dict create idc 2e-6 vs 0.5 out 0.4]] 3.2e-6
+} -returnCodes error -match glob -result {no zero-vs point*}
+
+test law-garbled {a garbled point line fails} -body {
+    measure::points [measure::read_file $cases/law_garbled.log]
+} -returnCodes error -match glob -result {garbled point line*}
+
+test law-missing-file {a missing log fails} -body {
+    measure::read_file $cases/none.log
+} -returnCodes error -match glob -result {missing input*}
+
+test law-empty {a log with no points fails} -body {
+    measure::points "Doing analysis\n"
+} -returnCodes error -result {no point lines in the log}
+
+test fit-known {k of an exact law, and the geometric mean of two points off by +-1 dB} -body {
+    set exact [list [dict create idc 2e-6 vs 0 out 0.01] [dict create idc 2e-6 vs 0.5 out 0.41] \
+        [dict create idc 1e-4 vs 0 out 0.0] [dict create idc 1e-4 vs 0.5 out 0.008]]
+    set spread [list [dict create idc 2e-6 vs 0 out 0.0] [dict create idc 2e-6 vs 0.5 out [expr {0.4 * pow(10, 0.05)}]] \
+        [dict create idc 1e-4 vs 0 out 0.0] [dict create idc 1e-4 vs 0.5 out [expr {0.008 / pow(10, 0.05)}]]]
+    list [format %.4g [measure::fit_k $exact]] [format %.4g [measure::fit_k $spread]]
+} -result {3.2e-06 3.2e-06}
+
+test fit-negative {a signal below the zero output fails the fit} -body {
+    measure::fit_k [list [dict create idc 2e-6 vs 0 out 0.5] [dict create idc 2e-6 vs 0.5 out 0.4]]
+} -returnCodes error -match glob -result {signal at idc*}
+
+test function-known {function errors of an exact law are zero, of a half-step law 6 dB} -body {
+    set exact [list \
+        [dict create idc 10e-6 vs 0 out 0.01] [dict create idc 10e-6 vs 0.5 out 0.09] \
+        [dict create idc 10e-6 vs 0.25 out 0.03] [dict create idc 100e-6 vs 0 out 0.0] \
+        [dict create idc 100e-6 vs 0.5 out 0.008]]
+    set skewed [list \
+        [dict create idc 10e-6 vs 0 out 0.0] [dict create idc 10e-6 vs 0.5 out 0.08] \
+        [dict create idc 10e-6 vs 0.25 out 0.04] [dict create idc 100e-6 vs 0 out 0.0] \
+        [dict create idc 100e-6 vs 0.5 out 0.004]]
+    set result {}
+    foreach value [concat [measure::function_errors $exact] [measure::function_errors $skewed]] {
+        lappend result [format %.3f $value]
+    }
+    set result
+} -result {0.000 0.000 6.021 6.021}
+
+test margin-known {phase margin of a two-pole loop} -body {
+    set expected [two_pole_margin 1000 1e4 1e7]
+    close_to [measure::phase_margin [two_pole 1000 1e4 1e7]] $expected 1.0
+} -result 1
+
+test margin-sign {an inverted loop loses 180 degrees} -body {
+    set margin [measure::phase_margin [two_pole 1000 1e4 1e7 -1]]
+    expr {$margin < 0}
+} -result 1
+
+test margin-no-crossing {a loop that never reaches unity fails} -body {
+    measure::phase_margin [two_pole 0.5 1e4 1e7]
+} -returnCodes error -result {|T| never crosses unity}
+
+test bandwidth-known {-3 dB of a single pole at 100 kHz} -body {
+    set rows [two_pole 2.0 1e5 1e12]
+    set width [measure::bandwidth $rows 1e3]
+    close_to [expr {$width / 1e5}] 1.0 0.03
+} -result 1
+
+test bandwidth-none {a flat response fails} -body {
+    measure::bandwidth [two_pole 2.0 1e13 1e14] 1e3
+} -returnCodes error -match glob -result {the gain never falls*}
+
+test response-file {a wrdata file reads back, and a garbled one fails} -setup {
+    set good [makeFile {} good.txt]
+    set bad [makeFile "frequency real(t) imag(t)\n1e3 1.0\n" bad.txt]
+    write_rows $good [two_pole 10 1e4 1e7]
+} -body {
+    list [llength [measure::response $good]] [catch {measure::response $bad}]
+} -cleanup {
+    removeFile good.txt
+    removeFile bad.txt
+} -result {81 1}
+
+test worst-order {the worst is found in either order} -body {
+    list [measure::worst {50 60} min] [measure::worst {60 50} min] [measure::worst {1.5 0.5} max] [measure::worst {0.5 1.5} max]
+} -result {50 50 1.5 1.5}
+
+test worst-nan {nan is the worst value} -body {
+    list [measure::worst {60 nan} min] [measure::worst {nan 0.5} max]
+} -result {nan nan}
+
+test offset-known {offset of two phases as a share of full scale} -body {
+    list [format %.2f [measure::offset_pct 0.024 -0.008 0.4]] [format %.2f [measure::offset_pct -0.024 0.008 0.4]]
+} -result {2.00 2.00}
+
+test constants-read {constants file reads, and one without full scale fails} -body {
+    set found [measure::constants $cases/constants.inc]
+    list [dict get $found k_fit] [catch {measure::constants $cases/law_run.log}]
+} -result {3.2e-6 1}
+
+cleanupTests
