@@ -23,14 +23,17 @@ IG1P np 0 {ig1+num/2}
 IG1N nn 0 {ig1-num/2}
 XCHN vdd 0 chop np nn lp ln chopper
 
-* the loop is opened in the common return of d and the averager, which is the
-* same as a series source between the ota output and that load
 VCM vcms 0 {vcmy}
-RCM vcms vcmb 10k
-VINJ vcmb vcmy dc 0 ac 1
+RCM vcms vcmy 10k
+VRO vros 0 {vcmy}
+RRO vros vrefo 10k
+
+* the test current across the ota's 1 kOhm output resistor is a series
+* source between the ota output and its load
+IINJ xdut.yo y dc 0 ac 1
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vcmy avp avn averager
+Xavg 0 y vrefo avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 
@@ -44,13 +47,13 @@ Cwcmy vcmy 0 60f
 
 .control
 set num_threads=1
-save y vcmy lp ln
+save y vcmy lp ln xdut.yo
 
 op
 let yv = v(y)-v(vcmy)
 print yv
 ac dec 40 100 1g
-let t = -v(y)/(v(y)-v(vcmy))
+let t = -v(xdut.yo)/v(y)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 wrdata loop_t_high.txt t
@@ -71,7 +74,7 @@ op
 let yv = v(y)-v(vcmy)
 print yv
 ac dec 40 100 1g
-let t = -v(y)/(v(y)-v(vcmy))
+let t = -v(xdut.yo)/v(y)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 wrdata loop_t_low.txt t

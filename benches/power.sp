@@ -9,9 +9,9 @@ Vsquarer vdd vdd_squarer 0
 Vdivider vdd vdd_divider 0
 Xbias vdd_bias 0 iref ibt ibs ibg ibo vreft vcmy vrefo bias
 Xtia vdd_tia 0 pd vreft ibt xp xn ambient_tia
-Xsquarer vdd_squarer 0 vsp vsn chop vcmy ibs lp ln squarer
+Xsquarer vdd_squarer 0 vsp vsn chop vrefo ibs lp ln squarer
 Xdivider vdd_divider 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xaverager 0 y vrefo outp outn averager
+Xaverager 0 y vcmy outp outn averager
 
 .control
 set num_threads=1

@@ -29,16 +29,11 @@ let vdd_minus_vtia = v(vdd) - v(xdut.vtia)
 let pd_minus_vreft = v(pd) - v(vreft)
 let supply_ua = -(i(vdd) + i(vpdm)) * 1e6
 print vdd_minus_vtia pd_minus_vreft supply_ua
-print v(xdut.vtia) v(pd) v(xp) v(xn) v(xdut.o2) v(xdut.o1) v(xdut.f1) v(xdut.f2) v(xdut.s1) v(xdut.ncas) v(xdut.nb) v(ib) v(xdut.p1) v(xdut.p2) v(xdut.pcas)
 
 ac dec 10 1k 1g
 let tloop = -v(pd) / v(xdut.sense)
-let tmag = db(tloop)
-let tph = 180 / pi * cph(tloop)
-wrdata tia_loop.txt tloop
-meas ac fc_hz when tmag=0 fall=1
-meas ac ph_fc find tph at=fc_hz
-let pm_deg = 180 + ph_fc
-print pm_deg fc_hz
+set wr_singlescale
+set wr_vecnames
+wrdata loop_tia.txt real(tloop) imag(tloop)
 .endc
 .end

@@ -18,7 +18,7 @@ XMNP pcas nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * injection source across it
 XRIN PD sense VSS sky130_fd_pr__res_high_po w=1 l=1.91
 
-* degenerated pfet pair, gm near 3 uS so Cc stays small for a 100 kHz loop
+* degenerated pfet pair, gm near 3 uS, so a 5 pF Cc puts the loop crossing near 150 kHz
 XM1 f1 sense s1 s1 sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 f2 VREFT s2 s2 sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRD s1 s2 VSS sky130_fd_pr__res_high_po w=0.35 l=300.10

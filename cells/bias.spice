@@ -19,47 +19,47 @@ XMC3 IBG IREF nd3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 XMN4 nd4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC4 IBO IREF nd4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference string, 18 units of about 4.6 kohm
+* reference string, 18 units of about 5.4 kohm
 * VREFT = VDD/18 and VCMY = 11*VDD/18 follow the supply on purpose
-XS1 VSS VREFT VSS sky130_fd_pr__res_high_po w=1 l=18
-XS2 VREFT s2 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS3 s2 s3 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS4 s3 s4 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS5 s4 s5 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS6 s5 s6 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS7 s6 s7 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS8 s7 s8 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS9 s8 s9 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS10 s9 s10 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS11 s10 VCMY VSS sky130_fd_pr__res_high_po w=1 l=18
-XS12 VCMY s12 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS13 s12 s13 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS14 s13 s14 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS15 s14 s15 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS16 s15 s16 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS17 s16 s17 VSS sky130_fd_pr__res_high_po w=1 l=18
-XS18 s17 VDD VSS sky130_fd_pr__res_high_po w=1 l=18
+XS1 VSS VREFT VSS sky130_fd_pr__res_high_po w=1 l=20
+XS2 VREFT s2 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS3 s2 s3 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS4 s3 s4 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS5 s4 s5 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS6 s5 s6 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS7 s6 s7 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS8 s7 s8 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS9 s8 s9 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS10 s9 s10 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS11 s10 VCMY VSS sky130_fd_pr__res_high_po w=1 l=20
+XS12 VCMY s12 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS13 s12 s13 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS14 s13 s14 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS15 s14 s15 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS16 s15 s16 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS17 s16 s17 VSS sky130_fd_pr__res_high_po w=1 l=20
+XS18 s17 VDD VSS sky130_fd_pr__res_high_po w=1 l=20
 
-* quiet output reference
-* no block draws current from it, so OUTN stays free of the divider and attenuator currents on VCMY
-XO1 VSS o1 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO2 o1 o2 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO3 o2 o3 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO4 o3 o4 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO5 o4 o5 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO6 o5 o6 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO7 o6 o7 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO8 o7 o8 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO9 o8 o9 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO10 o9 o10 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO11 o10 VREFO VSS sky130_fd_pr__res_high_po w=1 l=70
-XO12 VREFO o12 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO13 o12 o13 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO14 o13 o14 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO15 o14 o15 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO16 o15 o16 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO17 o16 o17 VSS sky130_fd_pr__res_high_po w=1 l=70
-XO18 o17 VDD VSS sky130_fd_pr__res_high_po w=1 l=70
+* second string at the same ratio for G1's quad common mode
+* the attenuator current then stays off VCMY, which OUTN follows
+XO1 VSS o1 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO2 o1 o2 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO3 o2 o3 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO4 o3 o4 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO5 o4 o5 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO6 o5 o6 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO7 o6 o7 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO8 o7 o8 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO9 o8 o9 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO10 o9 o10 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO11 o10 VREFO VSS sky130_fd_pr__res_high_po w=1 l=40
+XO12 VREFO o12 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO13 o12 o13 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO14 o13 o14 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO15 o14 o15 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO16 o15 o16 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO17 o16 o17 VSS sky130_fd_pr__res_high_po w=1 l=40
+XO18 o17 VDD VSS sky130_fd_pr__res_high_po w=1 l=40
 
 * decoupling
 XCT VREFT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

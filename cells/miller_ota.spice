@@ -1,7 +1,8 @@
 * two-stage miller ota, folded cascode first stage chopped at its folding nodes
+* OUT follows INP - INN with CHOP high and INN - INP with CHOP low
 .subckt miller_ota VDD VSS INP INN CHOP OUT IB
 
-* pfet mirror from the bias sink in 4 um fingers, 1.25 uA a finger
+* pfet mirror from the bias sink, 4 um fingers of 1.25 uA so that the ratios hold
 XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPF1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPF2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -15,7 +16,8 @@ XMNK nk nk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42
 XMNP pk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP pk pk VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input pair in weak inversion, tail below the fold current so no side starves
+* input pair in weak inversion; the 5 uA tail stays above the 4.8 uA fold
+* current only at full imbalance, where the starved side cannot flip the sign
 XMT tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1 f1 INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,19 +25,22 @@ XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.
 * demodulator at the folding nodes
 XCHF VDD VSS CHOP f1 f2 c1 c2 chopper
 
-* folded cascodes
+* folded cascodes, 2.3 uA each
 XMC1 o1 pk c1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 o2 pk c2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 o1 nk s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC4 o2 nk s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* load mirror, chopped under its cascodes
+* load mirror, chopped under its cascodes so that its mismatch moves to CHOP
 XCHM VDD VSS CHOP m1 m2 s1 s2 chopper
 XM3 m1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 m2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output stage
+* output stage, 6 uA
 XM6 OUT o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* miller cap and nulling resistor; Cc is small because the feedback factor
+* of the divider loop is only about 3e-4 at x = 6 mV
 XRZ o2 z VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends miller_ota

@@ -2,9 +2,10 @@
 .subckt snr_estimator VDD VSS PD VSP VSN IREF CHOP OUTP OUTN
 Xbias VDD VSS IREF ibt ibs ibg ibo vreft vcmy vrefo bias
 Xtia VDD VSS PD vreft ibt xp xn ambient_tia
-Xsquarer VDD VSS VSP VSN CHOP vcmy ibs lp ln squarer
+Xsquarer VDD VSS VSP VSN CHOP vrefo ibs lp ln squarer
 Xdivider VDD VSS xp xn lp ln CHOP vcmy ibg ibo y divider_core
-Xaverager VSS y vrefo OUTP OUTN averager
+* OUTN follows VCMY itself, so the divider current on it is no output error
+Xaverager VSS y vcmy OUTP OUTN averager
 
 * estimated wire loads
 Cwchop CHOP VSS 120f

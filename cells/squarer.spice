@@ -1,8 +1,9 @@
 * squarer: G1 multiplies a1*vs (chopped, on its x port) by a2*vs (on its q port)
 .subckt squarer VDD VSS VSP VSN CHOP VCMY IB OUTP OUTN
 
-* x attenuator, a1 = 0.16 with the 1 kOhm source, common mode 0.2 V
-* the 1 kOhm source is part of the top leg, so the top is 200 kOhm and not 201 kOhm
+* x attenuator, a1 = 0.16, common mode 0.2 V
+* the ratios count the 1 kOhm front-end source in the top leg
+* about 32 kOhm out, well below the chopper's switched-capacitor load
 XRXTP VSP xap VSS sky130_fd_pr__res_high_po w=0.35 l=203
 XRXTN VSN xan VSS sky130_fd_pr__res_high_po w=0.35 l=203
 XRXBP xap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
@@ -14,6 +15,8 @@ XRXDN xam xan VSS sky130_fd_pr__res_high_po w=0.35 l=116.5
 Xchop VDD VSS CHOP xap xan xcp xcn chopper
 
 * q attenuator, a2 = 0.0144 around VCMY
+* a2 is the small factor because this divider draws its current out of VCMY
+* and its 10 kOhm output resistance drives about 0.6 pF of quad gates
 XRQTP1 VSP qp1 VSS sky130_fd_pr__res_high_po w=0.35 l=173
 XRQTP2 qp1 qp2 VSS sky130_fd_pr__res_high_po w=0.35 l=173
 XRQTP3 qp2 qp3 VSS sky130_fd_pr__res_high_po w=0.35 l=173
@@ -22,8 +25,8 @@ XRQTN1 VSN qn1 VSS sky130_fd_pr__res_high_po w=0.35 l=173
 XRQTN2 qn1 qn2 VSS sky130_fd_pr__res_high_po w=0.35 l=173
 XRQTN3 qn2 qn3 VSS sky130_fd_pr__res_high_po w=0.35 l=173
 XRQTN4 qn3 qn VSS sky130_fd_pr__res_high_po w=0.35 l=173
-XRQBP qp VCMY VSS sky130_fd_pr__res_high_po w=0.35 l=10.1
-XRQBN qn VCMY VSS sky130_fd_pr__res_high_po w=0.35 l=10.1
+XRQBP qp VCMY VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
+XRQBN qn VCMY VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 
 XG1 VDD VSS xcp xcn qp qn OUTP OUTN IB gilbert
 .ends squarer

@@ -1,6 +1,5 @@
-divider transfer, y against the numerator current, in each chop phase
-.param idc=2u
-.param b=0.25 rf=12k x={b*rf*idc}
+divider transfer, y against the numerator current at x = 6 and 300 mV, in each chop phase
+.param b=0.25 rf=12k idc=2u x={b*rf*idc}
 .param ig1=5.5u
 .param vcmy={0.62*vdd} chopv={vdd}
 
@@ -10,6 +9,7 @@ RCK ck chop 200
 IBG ibg 0 10u
 IBO ibo 0 10u
 
+* denominator from the low-pass, 50 kOhm and 20 kHz
 VXP xps 0 {0.15+x/2}
 VXN xns 0 {0.15-x/2}
 RXP xps xp 50k
@@ -17,7 +17,7 @@ RXN xns xn 50k
 CXP xp 0 160p
 CXN xn 0 160p
 
-* g1 stand-in; INUM moves half the numerator from one side to the other
+* g1 stand-in, chopped as g1's x port is; INUM moves half the numerator across
 IG1P np 0 {ig1}
 IG1N nn 0 {ig1}
 INUM np nn 0
@@ -25,24 +25,68 @@ XCHN vdd 0 chop np nn lp ln chopper
 
 VCM vcms 0 {vcmy}
 RCM vcms vcmy 10k
+VRO vros 0 {vcmy}
+RRO vros vrefo 10k
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vcmy avp avn averager
+Xavg 0 y vrefo avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 
 .control
 set num_threads=1
-save y vcmy lp ln
-dc INUM -1.5n 1.5n 0.25n
-let yh = v(y)-v(vcmy)
-let dl = v(ln)-v(lp)
-print yh dl
+save y vcmy
+
+* slope from the chord through zero and the sixth point, error over y = -0.12 to 0.42 V
+
+* x = 6 mV: numerator from -0.6 to 2.6 nA, y from about -0.1 to 0.45 V
+dc INUM -0.3n 1.3n 0.1n
+let num = 2e-9*(vector(17)*0.1-0.3)
+let yv = v(y)-v(vcmy)
+let g = (yv[9]-yv[3])/(num[9]-num[3])
+let e = (yv-g*num-(yv[3]-g*num[3]))*(yv lt 0.42)*(yv gt -0.12)
+let y6_high_v_per_na = g*1e-9
+let lin6_high_pct = 100*vecmax(abs(e))/0.4
+print y6_high_v_per_na lin6_high_pct
+print num yv
 alterparam chopv=0
 reset
-dc INUM -1.5n 1.5n 0.25n
-let yl = v(y)-v(vcmy)
-let dl = v(ln)-v(lp)
-print yl dl
+dc INUM -0.3n 1.3n 0.1n
+let num = 2e-9*(vector(17)*0.1-0.3)
+let yv = v(y)-v(vcmy)
+let g = (yv[9]-yv[3])/(num[9]-num[3])
+let e = (yv-g*num-(yv[3]-g*num[3]))*(yv lt 0.42)*(yv gt -0.12)
+let y6_low_v_per_na = g*1e-9
+let lin6_low_pct = 100*vecmax(abs(e))/0.4
+print y6_low_v_per_na lin6_low_pct
+print yv
+
+* x = 300 mV: fifty times the numerator for the same y
+alterparam chopv={vdd}
+alterparam idc=100u
+reset
+dc INUM -15n 65n 5n
+let num = 2e-9*(vector(17)*5-15)
+let yv = v(y)-v(vcmy)
+let g = (yv[9]-yv[3])/(num[9]-num[3])
+let e = (yv-g*num-(yv[3]-g*num[3]))*(yv lt 0.42)*(yv gt -0.12)
+let y300_high_v_per_na = g*1e-9
+let lin300_high_pct = 100*vecmax(abs(e))/0.4
+print y300_high_v_per_na lin300_high_pct
+print num yv
+alterparam chopv=0
+reset
+dc INUM -15n 65n 5n
+let num = 2e-9*(vector(17)*5-15)
+let yv = v(y)-v(vcmy)
+let g = (yv[9]-yv[3])/(num[9]-num[3])
+let e = (yv-g*num-(yv[3]-g*num[3]))*(yv lt 0.42)*(yv gt -0.12)
+let y300_low_v_per_na = g*1e-9
+let lin300_low_pct = 100*vecmax(abs(e))/0.4
+print y300_low_v_per_na lin300_low_pct
+print yv
+
+let slope_ratio = dc1.y6_high_v_per_na/dc3.y300_high_v_per_na
+print slope_ratio
 .endc
 .end

@@ -114,5 +114,26 @@ foreach qv -0.07 0.07
 end
 let tmp = $worst*100
 echo "feedthrough_pct_fs = $&tmp"
+
+* k and tail headroom at the top of the x common-mode range
+set isum = 0
+foreach sx 1 -1
+  foreach sq 1 -1
+    alter vxp dc = 0.45 + $sx*0.05
+    alter vxn dc = 0.45 - $sx*0.05
+    alter vqp dc = $vcm + $sq*0.01
+    alter vqn dc = $vcm - $sq*0.01
+    op
+    let tmp = $isum + $sx*$sq*(i(vmp) - i(vmn))
+    set isum = "$&tmp"
+  end
+end
+let tmp = $isum/(4*0.1*0.02)/$k
+echo "k_ratio_xcm045 = $&tmp"
+alter vxp dc = 0.45
+alter vxn dc = 0.45
+op
+let tmp = v(vdd) - v(xdut.sa)
+echo "vtail_xcm045 = $&tmp"
 .endc
 .end

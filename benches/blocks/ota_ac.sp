@@ -6,10 +6,10 @@ IIB ib 0 10u
 VCK ck 0 {chopv}
 RCK ck chop 200
 
-* inputs from the load resistors of the divider
+* inputs through the 50 kOhm loads of the divider
 VIP inps 0 dc {vcm} ac 1
-RIP inps inp 20k
-RIN inns inn 20k
+RIP inps inp 50k
+RIN inns inn 50k
 
 * dc servo on inn, open above a nanohertz; its sign follows the phase
 ESV sv cmn out yref {sg*0.01}
@@ -20,42 +20,52 @@ CSV inns 0 1
 
 Xdut vdd 0 inp inn chop out ib miller_ota
 
-* next stage: divider d, quad gates behind it, averager
+* load: divider d with the quad gates behind it, averager, wire
 VCY vcys 0 {vcmy}
 RCY vcys vcmy 10k
-RD out vcmy 400k
-CQ out 0 80f
+RD out vcmy 294k
+CD out 0 80f
 Xavg 0 out vcmy avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
+Cwy out 0 30f
 
 .control
 set num_threads=1
-save all
+save out inp inn ib vdd#branch xdut.f1 xdut.c1 xdut.o1 xdut.o2 xdut.s1 xdut.tail
+
 op
-print v(out) v(inp) v(inn) v(xdut.o1) v(xdut.o2) v(xdut.f1) v(xdut.c1) v(xdut.tail) v(xdut.s1) v(xdut.m1) v(xdut.nk) v(xdut.pk) v(xdut.nb) v(ib)
-print -i(vdd)
+print v(out) v(ib) v(xdut.f1) v(xdut.c1) v(xdut.o1) v(xdut.o2) v(xdut.s1) v(xdut.tail)
+let idd_ua = -i(vdd)*1e6
+print idd_ua
 ac dec 20 1 1g
 let g = v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
-meas ac a0_high find gdb at=10
-meas ac ugf_high when gdb=0
-meas ac ph7m_high find gph at=7e6
-meas ac db7m_high find gdb at=7e6
-meas ac db100k_high find gdb at=1e5
+meas ac a0 find gdb at=10
+meas ac a100k find gdb at=1e5
+meas ac ph7m find gph at=7e6
+setplot const
+let a0_high_db = ac1.a0
+let gbw_high_mhz = 0.1*10^(ac1.a100k/20)
+let lag7m_high_deg = -90-ac1.ph7m
+
 alterparam chopv=0
 alterparam sg=-1
 reset
 op
-print v(out) v(inp) v(inn) v(xdut.o1) v(xdut.o2)
 ac dec 20 1 1g
-let g = v(out)/(v(inp)-v(inn))
+let g = -v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
-meas ac a0_low find gdb at=10
-meas ac ugf_low when gdb=0
-meas ac ph7m_low find gph at=7e6
-meas ac db7m_low find gdb at=7e6
+meas ac a0 find gdb at=10
+meas ac a100k find gdb at=1e5
+meas ac ph7m find gph at=7e6
+setplot const
+let a0_low_db = ac2.a0
+let gbw_low_mhz = 0.1*10^(ac2.a100k/20)
+let lag7m_low_deg = -90-ac2.ph7m
+
+print a0_high_db a0_low_db gbw_high_mhz gbw_low_mhz lag7m_high_deg lag7m_low_deg
 .endc
 .end

@@ -14,7 +14,8 @@ VSN sn_src 0 dc 0.9 sin(0.9 {-vs/2} 1meg)
 RSP sp_src vsp 1k
 RSN sn_src vsn 1k
 
-Xdut vdd 0 vsp vsn chop vcmy ib1 outp outn squarer
+VDDS vdd vdd_sq 0
+Xdut vdd_sq 0 vsp vsn chop vcmy ib1 outp outn squarer
 
 * divider loads, shared with a second gilbert at zero product as in the divider core
 XRLP vdd loadp 0 sky130_fd_pr__res_high_po w=0.35 l=32
@@ -28,13 +29,15 @@ Cwn loadn 0 30f
 
 .control
 set num_threads=1
-save vdd chop vmp#branch vmn#branch vdd#branch
 
 * static square law from dc inputs of 0 and 0.5 V in both chopper phases
 op
 let t = v(vdd)
 set vddv = "$&t"
-echo "idd_ua = $&t"
+let t = (i(vdds) + i(vmp) + i(vmn))*1e6
+echo "isupply_ua = $&t"
+let t = (i(vsp) + i(vsn))*1e6
+echo "iinput_ua = $&t"
 set iprod = 0
 foreach vdv 0.5 0
   foreach chopv 1 0
@@ -42,6 +45,14 @@ foreach vdv 0.5 0
     alter vsp dc = 0.9 + $vdv/2
     alter vsn dc = 0.9 - $vdv/2
     op
+    if $vdv gt 0
+      let a1 = (v(xdut.xcp) - v(xdut.xcn))/(v(sp_src) - v(sn_src))*(2*$chopv - 1)
+      let a2 = (v(xdut.qp) - v(xdut.qn))/(v(sp_src) - v(sn_src))
+      let xcm = (v(xdut.xcp) + v(xdut.xcn))/2
+      let qcm = (v(xdut.qp) + v(xdut.qn))/2
+      let vcm = v(vcmy)
+      echo "chop $chopv a1 $&a1 a2 $&a2 xcm $&xcm qcm $&qcm vcmy $&vcm"
+    end
     let t = $iprod + (2*$chopv - 1)*(2*($vdv gt 0) - 1)*(i(vmp) - i(vmn))/2
     set iprod = "$&t"
   end
@@ -56,6 +67,7 @@ echo "iexp_na = $iexp"
 alter vck dc = 0
 alter vsp dc = 0.9
 alter vsn dc = 0.9
+save vdd chop vmp#branch vmn#branch vdd#branch
 tran 1n 42u 0 2n
 let t = -mean(vdd#branch)*1e6
 echo "idd_tran_ua = $&t"
