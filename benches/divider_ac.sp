@@ -1,6 +1,7 @@
 divider small-signal bandwidth, numerator current to y, in each chop phase
 .param idc=2u
 .param b=0.25 rf=12k x={b*rf*idc}
+* num puts y at half of full scale for x = 6 mV
 .param num=1.2n ig1=5.5u
 .param vcmy={0.62*vdd} chopv={vdd}
 
@@ -26,11 +27,9 @@ XCHN vdd 0 chop np nn lp ln chopper
 
 VCM vcms 0 {vcmy}
 RCM vcms vcmy 10k
-VRO vros 0 {vcmy}
-RRO vros vrefo 10k
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vrefo avp avn averager
+Xavg 0 y vcmy avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 
@@ -44,36 +43,21 @@ Cwcmy vcmy 0 60f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save y
-
-ac dec 40 100 100meg
-let zdb = db(v(y))
-let ref = -1000
-meas ac ref find zdb at=1e3
-let f3 = -1
-meas ac f3 when zdb=ref-3 fall=1
-setplot const
-let zref_high_db = ac1.ref
-let bw_high_khz = ac1.f3/1e3
-
-alterparam chopv=0
-reset
-ac dec 40 100 100meg
-let zdb = db(v(y))
-let ref = -1000
-meas ac ref find zdb at=1e3
-let f3 = -1
-meas ac f3 when zdb=ref-3 fall=1
-setplot const
-let zref_low_db = ac2.ref
-let bw_low_khz = ac2.f3/1e3
-
-print zref_high_db zref_low_db bw_high_khz bw_low_khz
-if bw_high_khz > 0 and bw_low_khz > 0 and zref_high_db > -1000 and zref_low_db > -1000
-  let bw_khz = min(bw_high_khz, bw_low_khz)
-  print bw_khz
-else
-  echo error: no -3 dB point found
+foreach phase 1 0
+  if $phase = 0
+    alterparam chopv=0
+    reset
+    set phase_name = low
+  else
+    set phase_name = high
+  end
+  ac dec 40 1k 100meg
+  let response = v(y)
+  wrdata gain_{$phase_name}.txt real(response) imag(response)
+  destroy all
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 divider loop gain in each chop phase
 .param idc=2u
 .param b=0.25 rf=12k x={b*rf*idc}
+* num puts y at half of full scale for x = 6 mV
 .param num=1.2n ig1=5.5u
 .param vcmy={0.62*vdd} chopv={vdd}
 
@@ -25,15 +26,14 @@ XCHN vdd 0 chop np nn lp ln chopper
 
 VCM vcms 0 {vcmy}
 RCM vcms vcmy 10k
-VRO vros 0 {vcmy}
-RRO vros vrefo 10k
 
-* the test current across the ota's 1 kOhm output resistor is a series
+* a voltage source across the ota's 1 kOhm output resistor opens the loop in series,
+* between the low-impedance ota output and the high-impedance d and averager load
 * source between the ota output and its load
-IINJ xdut.yo y dc 0 ac 1
+VINJ y xdut.yo dc 0 ac 1
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vrefo avp avn averager
+Xavg 0 y vcmy avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 
@@ -47,54 +47,25 @@ Cwcmy vcmy 0 60f
 
 .control
 set num_threads=1
-save y vcmy lp ln xdut.yo
-
-op
-let yv = v(y)-v(vcmy)
-print yv
-ac dec 40 100 1g
-let t = -v(xdut.yo)/v(y)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-wrdata loop_t_high.txt t
-let fc = -1
-let ph = 0
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph when tdb=0 fall=1
-let pm = 180+ph
-let a0 = tdb[0]
-setplot const
-let fc_high_khz = ac1.fc/1e3
-let pm_high = ac1.pm
-let a0_high_db = ac1.a0
-
-alterparam chopv=0
-reset
-op
-let yv = v(y)-v(vcmy)
-print yv
-ac dec 40 100 1g
-let t = -v(xdut.yo)/v(y)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-wrdata loop_t_low.txt t
-let fc = -1
-let ph = 0
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph when tdb=0 fall=1
-let pm = 180+ph
-let a0 = tdb[0]
-setplot const
-let fc_low_khz = ac2.fc/1e3
-let pm_low = ac2.pm
-let a0_low_db = ac2.a0
-
-print a0_high_db a0_low_db fc_high_khz fc_low_khz pm_high pm_low
-if fc_high_khz > 0 and fc_low_khz > 0
-  let pm_deg = min(pm_high, pm_low)
-  print pm_deg
-else
-  echo error: no loop crossover found
+set wr_singlescale
+set wr_vecnames
+save y vcmy vdd lp ln xdut.yo
+foreach phase 1 0
+  if $phase = 0
+    alterparam chopv=0
+    reset
+    set phase_name = low
+  else
+    set phase_name = high
+  end
+  op
+  let yv = v(y)-v(vcmy)
+  let load_drop = v(vdd)-(v(lp)+v(ln))/2
+  print yv load_drop
+  ac dec 40 100 1g
+  let t = -v(xdut.yo)/v(y)
+  wrdata loop_{$phase_name}.txt real(t) imag(t)
+  destroy all
 end
 .endc
 .end

@@ -169,11 +169,10 @@ proc measure::phase_deg {real imaginary} {
     return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
 }
 
-# phase margin at every unity crossing of |T|, the smallest one returned
+# phase margin at the gain crossover, the first fall of |T| through unity
 proc measure::phase_margin {rows} {
-    set margins {}
     set previous {}
-    set unwrapped {}
+    set unwrapped ""
     foreach row $rows {
         lassign $row frequency real imaginary
         set gain [expr {hypot($real, $imaginary)}]
@@ -184,22 +183,38 @@ proc measure::phase_margin {rows} {
         }
         set unwrapped $phase
         if {$previous ne ""} {
-            lassign $previous last_frequency last_gain last_phase
-            if {($last_gain - 1.0) * ($gain - 1.0) <= 0 && $last_gain != $gain} {
+            lassign $previous last_gain last_phase
+            if {$last_gain >= 1.0 && $gain < 1.0} {
                 set fraction [expr {log($last_gain) / (log($last_gain) - log($gain))}]
-                set crossing [expr {$last_phase + $fraction * ($phase - $last_phase)}]
-                set margin [expr {180.0 + $crossing}]
+                set margin [expr {180.0 + $last_phase + $fraction * ($phase - $last_phase)}]
                 while {$margin > 180} { set margin [expr {$margin - 360}] }
                 while {$margin <= -180} { set margin [expr {$margin + 360}] }
-                lappend margins $margin
+                return $margin
             }
         }
-        set previous [list $frequency $gain $phase]
+        set previous [list $gain $phase]
     }
-    if {![llength $margins]} {
-        error "|T| never crosses unity"
+    error "|T| never crosses unity"
+}
+
+# frequencies above the crossover where |T| rises through unity again
+proc measure::later_crossings {rows} {
+    set found {}
+    set fallen 0
+    set last_gain ""
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set gain [expr {hypot($real, $imaginary)}]
+        if {$last_gain ne ""} {
+            if {$last_gain >= 1.0 && $gain < 1.0} {
+                set fallen 1
+            } elseif {$fallen && $last_gain < 1.0 && $gain >= 1.0} {
+                lappend found $frequency
+            }
+        }
+        set last_gain $gain
     }
-    return [tcl::mathfunc::min {*}$margins]
+    return $found
 }
 
 proc measure::unity_frequency {rows} {

@@ -38,6 +38,9 @@ proc post {mode folder constants_file} {
             dict for {name rows} [responses $folder loop_*.txt] {
                 set margin [measure::phase_margin $rows]
                 puts "loop $name: crossover [format %.4g [measure::unity_frequency $rows]] Hz, margin [format %.2f $margin] deg"
+                foreach frequency [measure::later_crossings $rows] {
+                    puts "loop $name: |T| rises through unity again at [format %.4g $frequency] Hz"
+                }
                 lappend margins $margin
             }
             print pm_deg [measure::worst $margins min]
@@ -63,7 +66,7 @@ proc post {mode folder constants_file} {
             foreach phase {low high} {
                 if {[dict exists $gains squarer_${phase}_mv250] && [dict exists $gains squarer_${phase}_mv500]} {
                     set ratio [expr {[dict get $gains squarer_${phase}_mv500] / [dict get $gains squarer_${phase}_mv250]}]
-                    puts "squarer $phase: gain at 500 mV over gain at 250 mV is [format %.3f $ratio]"
+                    print gain_ratio_$phase $ratio
                 }
             }
             print bw_mhz [measure::worst $widths min]

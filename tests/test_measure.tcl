@@ -120,6 +120,12 @@ test margin-sign {an inverted loop loses 180 degrees} -body {
     expr {$margin < 0}
 } -result 1
 
+test margin-first-crossing {the margin is taken where |T| first falls through unity, and a later rise is listed} -body {
+    set rows [two_pole 1000 1e4 1e7]
+    lappend rows [list 1e12 2.0 0.5] [list 2e12 0.5 0.5]
+    list [close_to [measure::phase_margin $rows] [two_pole_margin 1000 1e4 1e7] 1.0] [measure::later_crossings $rows]
+} -result {1 1e12}
+
 test margin-no-crossing {a loop that never reaches unity fails} -body {
     measure::phase_margin [two_pole 0.5 1e4 1e7]
 } -returnCodes error -result {|T| never crosses unity}

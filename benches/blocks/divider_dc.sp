@@ -25,11 +25,9 @@ XCHN vdd 0 chop np nn lp ln chopper
 
 VCM vcms 0 {vcmy}
 RCM vcms vcmy 10k
-VRO vros 0 {vcmy}
-RRO vros vrefo 10k
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vrefo avp avn averager
+Xavg 0 y vcmy avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 
@@ -38,7 +36,6 @@ set num_threads=1
 save y vcmy
 
 * slope from the chord through zero and the sixth point, error over y = -0.12 to 0.42 V
-
 * x = 6 mV: numerator from -0.6 to 2.6 nA, y from about -0.1 to 0.45 V
 dc INUM -0.3n 1.3n 0.1n
 let num = 2e-9*(vector(17)*0.1-0.3)

@@ -1,6 +1,7 @@
 divider settling with the chopper running
 .param idc=2u
 .param b=0.25 rf=12k x={b*rf*idc}
+* num puts y at half of full scale for x = 6 mV
 .param num=1.2n ig1=5.5u ios=0
 .param vcmy={0.62*vdd}
 
@@ -29,11 +30,9 @@ IOS lp 0 {ios}
 
 VCM vcms 0 {vcmy}
 RCM vcms vcmy 10k
-VRO vros 0 {vcmy}
-RRO vros vrefo 10k
 
 Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vrefo avp avn averager
+Xavg 0 y vcmy avp avn averager
 CAP avp 0 1p
 CAN avn 0 1p
 

@@ -42,6 +42,9 @@ ac dec 20 1 1g
 let g = v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
+let a0 = -1000
+let a100k = -1000
+let ph7m = 1000
 meas ac a0 find gdb at=10
 meas ac a100k find gdb at=1e5
 meas ac ph7m find gph at=7e6
@@ -58,6 +61,9 @@ ac dec 20 1 1g
 let g = -v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
+let a0 = -1000
+let a100k = -1000
+let ph7m = 1000
 meas ac a0 find gdb at=10
 meas ac a100k find gdb at=1e5
 meas ac ph7m find gph at=7e6
@@ -66,6 +72,10 @@ let a0_low_db = ac2.a0
 let gbw_low_mhz = 0.1*10^(ac2.a100k/20)
 let lag7m_low_deg = -90-ac2.ph7m
 
-print a0_high_db a0_low_db gbw_high_mhz gbw_low_mhz lag7m_high_deg lag7m_low_deg
+if ac1.a0 > -1000 and ac2.a0 > -1000 and ac1.a100k > -1000 and ac2.a100k > -1000 and ac1.ph7m < 1000 and ac2.ph7m < 1000
+  print a0_high_db a0_low_db gbw_high_mhz gbw_low_mhz lag7m_high_deg lag7m_low_deg
+else
+  echo error: a gain measure failed
+end
 .endc
 .end

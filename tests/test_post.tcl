@@ -1,0 +1,87 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts post.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# collect the printed figures instead of writing them
+proc print {name value} {
+    lappend ::printed $name $value
+}
+
+proc run_post {mode log} {
+    set ::printed {}
+    set folder [makeDirectory post_run]
+    set channel [open [file join $folder run.log] w]
+    puts $channel $log
+    close $channel
+    post $mode $folder $::cases/constants.inc
+    return $::printed
+}
+
+test post-law {law figures, one a signal point} -body {
+    set figures [run_post law [measure::read_file $cases/law_run.log]]
+    list [llength $figures] [lindex $figures 0] [format %.3f [lindex $figures 1]] [format %.3f [lindex $figures 3]]
+} -cleanup {removeDirectory post_run} -result {4 error_db 0.000 0.828}
+
+test post-offset-known {offset share of full scale} -body {
+    run_post offset "out_high = 0.024\nout_low = -0.008\ny_high = 1.2\ny_low = 1.1\nvcmy_high = 1.1\nvcmy_low = 1.1"
+} -cleanup {removeDirectory post_run} -result {out_pct 2.0}
+
+test post-offset-railed {a phase that did not balance fails the sample in either order} -body {
+    list \
+        [catch {run_post offset "out_high = 0.0\nout_low = 0.0\ny_high = 1.75\ny_low = 1.1\nvcmy_high = 1.1\nvcmy_low = 1.1"}] \
+        [catch {run_post offset "out_high = 0.0\nout_low = 0.0\ny_high = 1.1\ny_low = 0.3\nvcmy_high = 1.1\nvcmy_low = 1.1"}]
+} -cleanup {removeDirectory post_run} -result {1 1}
+
+test post-offset-missing {a missing phase fails} -body {
+    run_post offset "out_high = 0.024\ny_high = 1.2\nvcmy_high = 1.1"
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {no value 'out_low'*}
+
+test post-startup {start-up error of a 10% low output, and a negative output gives nan} -body {
+    list [format %.3f [lindex [run_post startup "out_ramped = 0.36\nout_settled = 0.4"] 1]] \
+        [lindex [run_post startup "out_ramped = -0.36\nout_settled = 0.4"] 1]
+} -cleanup {removeDirectory post_run} -result {0.915 nan}
+
+test post-power {supply power less the photocurrent} -body {
+    format %.1f [lindex [run_post power "supply_amps = 1.5e-4\nsupply_volts = 1.8\nphoto_amps = 1e-5"] 1]
+} -cleanup {removeDirectory post_run} -result 252.0
+
+test post-mode {an unknown mode fails} -body {
+    run_post nomode "x = 1"
+} -cleanup {removeDirectory post_run} -returnCodes error -result {unknown mode 'nomode'}
+
+# single pole at the given frequency, gain g at low frequency
+proc write_pole {path gain pole} {
+    set channel [open $path w]
+    puts $channel "frequency real(response) imag(response)"
+    for {set step 0} {$step <= 50} {incr step} {
+        set frequency [expr {1e4 * pow(10, $step / 10.0)}]
+        set ratio [expr {$frequency / $pole}]
+        puts $channel "$frequency [expr {$gain / (1 + $ratio * $ratio)}] [expr {-$gain * $ratio / (1 + $ratio * $ratio)}]"
+    }
+    close $channel
+}
+
+test post-squarer {worst bandwidth over phases and inputs, and the gain ratio of the two inputs} -setup {
+    set folder [makeDirectory post_run]
+    write_pole $folder/squarer_low_mv250.txt 1.0 2e7
+    write_pole $folder/squarer_low_mv500.txt 2.0 2e7
+    write_pole $folder/squarer_high_mv250.txt -1.0 1e7
+    write_pole $folder/squarer_high_mv500.txt -2.0 1e7
+    set channel [open $folder/run.log w]; puts $channel ""; close $channel
+} -body {
+    set ::printed {}
+    post squarer $folder $cases/constants.inc
+    list [format %.3f [dict get $::printed gain_ratio_low]] [format %.3f [dict get $::printed gain_ratio_high]] \
+        [format %.2f [dict get $::printed bw_mhz]]
+} -cleanup {removeDirectory post_run} -result {2.000 2.000 10.00}
+
+test post-squarer-flat {a response with no -3 dB point fails} -setup {
+    set folder [makeDirectory post_run]
+    write_pole $folder/squarer_low_mv250.txt 1.0 1e12
+    set channel [open $folder/run.log w]; puts $channel ""; close $channel
+} -body {
+    post squarer $folder $cases/constants.inc
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {the gain never falls*}
+
+cleanupTests
