@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all validate test unit-test signoff fit-k sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset
+.PHONY: all validate test unit-test signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset
 
 all: validate
 
@@ -20,7 +20,10 @@ signoff:
 fit-k:
 	tclsh scripts/fit_k.tcl
 
-sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset
+plots:
+	tclsh scripts/plots.tcl
+
+sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset
 
 sweep-gilbert:
 	tclsh scripts/sweep.tcl gilbert_linearity $(BLOCKS) gilbert_linearity --corner $(CORNERS)
@@ -39,3 +42,6 @@ sweep-bias:
 
 sweep-offset:
 	tclsh scripts/sweep.tcl offset_transient $(BLOCKS) offset_transient --corner tt --samples 5
+
+sweep-tia-offset:
+	tclsh scripts/sweep.tcl tia_offset $(BLOCKS) tia_levels --corner tt --samples 10

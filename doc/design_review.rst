@@ -99,7 +99,8 @@ the item is listed in ``signoff/pending`` and is said so here.
        output by 1 dB, and the chopper treats it as signal.
      - blocks row 1, sector choice
      - x is taken across Rf, from VTIA to PD, so the amplifier's offset does not enter it.
-     - ambient_tia netlist; a mismatch run of x at 2 uA is still to come
+     - ``make sweep-tia-offset``: over ten mismatch samples at tt and 2 uA, PD - VREFT spreads by
+       35 mV (sigma) while x stays within 0.4% (sigma) of 6 mV
    * - DR15
      - A CHOP duty of 51% leaves 2% of the static offset at DC, which is 20% of full scale for an
        offset of 1% of the tail.

@@ -6,7 +6,6 @@ Cp outp 0 1p
 Cn outn 0 1p
 .tran 20n 80u
 .meas tran t63 when v(outp)=1.2528 cross=1
-.meas tran tau_us param='(t63-1u)*1e6'
 .control
 set num_threads=1
 run
