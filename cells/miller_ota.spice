@@ -43,4 +43,30 @@ XM6 OUT o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * of the divider loop is only about 3e-4 at x = 6 mV
 XRZ o2 z VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ripple-reduction loop
+* the chopped static offset leaves a 450 kHz triangle on OUT; its slope, sensed
+* through XCS1 and demodulated by XCHR, is pumped onto XCI1/XCI2, and the pair
+* XMR1/XMR2 returns a correction current to the folding nodes ahead of the
+* demodulator, so the offset is nulled where it arises
+XCS1 OUT sa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+XCS2 VSS sb sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+XCHR VDD VSS CHOP sa sb ip in chopper
+XCI1 ip VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI2 ip VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI3 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI4 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* pseudo-resistors of a few hundred gigaohm hold the pump nodes at nk
+XPR1 pr1 ip ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPR2 pr1 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPR3 pr2 in in in sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPR4 pr2 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* correction pair, about 5 uS from 200 kohm of degeneration over a 1.25 uA tail
+XMRT rt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 f1 ip r1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 f2 in r2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR1 r1 rt VSS sky130_fd_pr__res_high_po w=0.35 l=108
+XRR2 r2 rt VSS sky130_fd_pr__res_high_po w=0.35 l=108
 .ends miller_ota

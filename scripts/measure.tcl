@@ -276,12 +276,12 @@ proc measure::gain_at {rows frequency} {
     error "no point at $frequency Hz"
 }
 
-# chopped offset from the two phase operating points, as a share of full scale
-proc measure::offset_pct {high low full_scale} {
+# zero-amplitude output as a share of full scale, a magnitude
+proc measure::offset_pct {out full_scale} {
     if {$full_scale <= 0} {
         error "full scale must be positive"
     }
-    return [expr {abs(0.5 * ($high + $low)) / $full_scale * 100.0}]
+    return [expr {abs($out) / $full_scale * 100.0}]
 }
 
 proc measure::worst {values direction} {

@@ -73,15 +73,14 @@ proc post {mode folder constants_file} {
         }
         offset {
             set constants [measure::constants $constants_file]
-            set high [measure::value $log out_high]
-            set low [measure::value $log out_low]
-            foreach phase {high low} {
-                set swing [expr {abs([measure::value $log y_$phase] - [measure::value $log vcmy_$phase])}]
-                if {$swing > 0.6} {
-                    error "the loop did not balance with CHOP $phase: y lies [format %.3f $swing] V from VCMY"
+            set out [measure::value $log out_settled]
+            foreach name {swing_highest swing_lowest} {
+                set swing [measure::value $log $name]
+                if {abs($swing) > 0.6} {
+                    error "y did not settle inside its range: $name is [format %.3f $swing] V from VCMY"
                 }
             }
-            print out_pct [measure::offset_pct $high $low [dict get $constants full_scale]]
+            print out_pct [measure::offset_pct $out [dict get $constants full_scale]]
         }
         power {
             set supply [measure::value $log supply_volts]

@@ -159,9 +159,9 @@ test worst-nan {nan is the worst value} -body {
     list [measure::worst {60 nan} min] [measure::worst {nan 0.5} max]
 } -result {nan nan}
 
-test offset-known {offset of two phases as a share of full scale} -body {
-    list [format %.2f [measure::offset_pct 0.024 -0.008 0.4]] [format %.2f [measure::offset_pct -0.024 0.008 0.4]]
-} -result {2.00 2.00}
+test offset-known {offset as a share of full scale, a magnitude of either sign} -body {
+    list [format %.2f [measure::offset_pct 0.008 0.4]] [format %.2f [measure::offset_pct -0.016 0.4]] [catch {measure::offset_pct 0.01 0}]
+} -result {2.00 4.00 1}
 
 test constants-read {constants file reads, and one without full scale fails} -body {
     set found [measure::constants $cases/constants.inc]

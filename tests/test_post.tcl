@@ -23,19 +23,20 @@ test post-law {law figures, one a signal point} -body {
     list [llength $figures] [lindex $figures 0] [format %.3f [lindex $figures 1]] [format %.3f [lindex $figures 3]]
 } -cleanup {removeDirectory post_run} -result {4 error_db 0.000 0.828}
 
-test post-offset-known {offset share of full scale} -body {
-    run_post offset "out_high = 0.024\nout_low = -0.008\ny_high = 1.2\ny_low = 1.1\nvcmy_high = 1.1\nvcmy_low = 1.1"
-} -cleanup {removeDirectory post_run} -result {out_pct 2.0}
+test post-offset-known {offset share of full scale, either sign} -body {
+    list [run_post offset "out_settled = 0.008\nswing_highest = 0.05\nswing_lowest = -0.03"] \
+        [run_post offset "out_settled = -0.008\nswing_highest = 0.05\nswing_lowest = -0.03"]
+} -cleanup {removeDirectory post_run} -result {{out_pct 2.0} {out_pct 2.0}}
 
-test post-offset-railed {a phase that did not balance fails the sample in either order} -body {
+test post-offset-railed {a sample whose y leaves its range fails, on either side} -body {
     list \
-        [catch {run_post offset "out_high = 0.0\nout_low = 0.0\ny_high = 1.75\ny_low = 1.1\nvcmy_high = 1.1\nvcmy_low = 1.1"}] \
-        [catch {run_post offset "out_high = 0.0\nout_low = 0.0\ny_high = 1.1\ny_low = 0.3\nvcmy_high = 1.1\nvcmy_low = 1.1"}]
+        [catch {run_post offset "out_settled = 0.0\nswing_highest = 0.65\nswing_lowest = -0.1"}] \
+        [catch {run_post offset "out_settled = 0.0\nswing_highest = 0.1\nswing_lowest = -0.8"}]
 } -cleanup {removeDirectory post_run} -result {1 1}
 
-test post-offset-missing {a missing phase fails} -body {
-    run_post offset "out_high = 0.024\ny_high = 1.2\nvcmy_high = 1.1"
-} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {no value 'out_low'*}
+test post-offset-missing {a missing swing fails} -body {
+    run_post offset "out_settled = 0.024\nswing_highest = 0.1"
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {no value 'swing_lowest'*}
 
 test post-startup {start-up error of a 10% low output, and a negative output gives nan} -body {
     list [format %.3f [lindex [run_post startup "out_ramped = 0.36\nout_settled = 0.4"] 1]] \

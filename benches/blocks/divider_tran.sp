@@ -47,17 +47,17 @@ Cwcmy vcmy 0 60f
 .control
 set num_threads=1
 save y vcmy avp avn chop vdd#branch @ig1p[current] @ig1n[current] @inum[current]
-tran 2n 60u 0 5n
+tran 2n 120u 0 5n
 let yv = v(y)-v(vcmy)
 let avg = v(avp)-v(avn)
 meas tran y_before avg yv from=1.1111u to=9.9999u
-meas tran y_settled avg yv from=37.7778u to=60u
-meas tran y_max max yv from=37.7778u to=60u
-meas tran y_min min yv from=37.7778u to=60u
-meas tran out_end avg avg from=55.5556u to=60u
-meas tran ivdd avg i(vdd) from=37.7778u to=60u
+meas tran y_settled avg yv from=100u to=120u
+meas tran y_max max yv from=100u to=120u
+meas tran y_min min yv from=100u to=120u
+meas tran out_end avg avg from=100u to=120u
+meas tran ivdd avg i(vdd) from=100u to=120u
 let ig1 = @ig1p[current]+@ig1n[current]
-meas tran ig1_avg avg ig1 from=37.7778u to=60u
+meas tran ig1_avg avg ig1 from=100u to=120u
 let ripple_pp = y_max-y_min
 let y_step = y_settled-y_before
 * the g1 stand-in draws its current through the loads and is not the core's

@@ -1,0 +1,20 @@
+ripple-reduction loop settling at zero amplitude and Idc = 2 uA
+.include ../estimator.inc
+.param vs=0 idc=2u
+
+.control
+set num_threads=1
+tran 10n 300u
+let swing = v(xdut.y) - v(xdut.vcmy)
+let pumped = v(xdut.xdivider.xota.ip) - v(xdut.xdivider.xota.in)
+let differential = v(outp) - v(outn)
+meas tran early_pp pp swing from=5u to=15u
+meas tran mid_pp pp swing from=140u to=160u
+meas tran late_pp pp swing from=280u to=300u
+meas tran pumped_late avg pumped from=280u to=300u
+meas tran out_late avg differential from=280u to=300u
+linearize pumped swing
+set wr_singlescale
+wrdata ripple.txt pumped swing
+.endc
+.end
