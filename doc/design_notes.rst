@@ -42,14 +42,38 @@ Chopped static offset rails y under mismatch
 Every static current that reaches the OTA's folding nodes before the demodulator (the quad
 offsets of G1 and G2 times their common tail current, the load and folding-source mismatch, the
 OTA's input offset) is demodulated into a 450 kHz square wave and integrated by the Miller
-capacitor. At 2 uA the divider needs a large gm/Cc for its 70 kHz crossover, so an input-referred
-static offset of 1 mV moves y by about 1.7 V peak to peak. In mismatch samples at tt the
-zero-amplitude transient swings y from -1.05 V to +0.66 V about VCMY, clips, and averages to
--0.20 to -0.25 V (``offset_transient`` over four seeds), which is more than half of full scale.
-Both CHOP-phase operating points rail, so the offset row has no figure. The ratio of ripple to
-offset current does not depend on R_L, the Gilbert gain or the supply, so no sizing fixes it. A
-ripple-reduction loop that nulls the static current ahead of the demodulator is needed, and row 5
-stays open until it is built.
+capacitor. At 2 uA the divider needs a large gm/Cc for its 70 kHz crossover, so about 0.12 V peak
+to peak of ripple appears at y for each nA of static current. In mismatch samples at tt the
+zero-amplitude transient swung y from -1.05 V to +0.66 V about VCMY, clipped, and averaged to
+-0.20 to -0.25 V (``offset_transient`` over four seeds). The ratio of ripple to offset current
+does not depend on R_L, the Gilbert gain or the supply, so no sizing fixes it.
+
+A ripple-reduction loop was added to the OTA. A 10 fF capacitor senses the slope of the triangle
+on OUT, a chopper demodulates it onto two 10 pF pump capacitors held at nk by pseudo-resistors,
+and a degenerated pair returns a correction current to the folding nodes ahead of the
+demodulator. With a static 50 nA injected at LP (``divider_tran`` with ``ios``), which rails the
+loop without it, y settles to within 0.1 mV of its offset-free value with 85 mV of ripple. The
+loop settles in 100 to 150 us after a large offset, so the offset bench now averages a chopped
+transient over 180 to 200 us in place of the two CHOP-phase operating points, which cannot show
+the loop.
+
+This is the first recorded attempt at row 5, and it does not meet it. Over four mismatch samples
+at tt (``signoff sim ... offset --samples 4``) the output reads 0.08%, 10.5% and 92% of full scale,
+and one sample leaves y 0.62 V from VCMY. y then carries a sawtooth that steps the same way at
+every CHOP edge, which points to a charge packet per edge of about 3 fC into the 18 fF Miller
+capacitor. Halving every chopper switch did not change it (92% and 101% in the same samples), so
+switch charge injection is not the cause. The likely source is the loop itself: the sense
+capacitor's node jumps between the two pump voltages at every edge, and 10 fF across a pump
+difference of 0.1 to 0.3 V is 1 to 3 fC. A second attempt tested that: an undegenerated 17 uS correction pair and a 3.4 fF sense
+capacitor cut the kick-back about seventeen-fold, yet the same samples read 114% and 92%, so it
+is not the cause either, and the second attempt was not kept. The divider core alone, with ideal
+numerator currents (``divider_tran`` over four samples at tt), shows the same error: +0.51, +0.15
+and -0.38 V at y with no numerator and 0.2 V of numerator response on top, so the error is an
+offset inside divider_core, equivalent to about 2 nA at LP and LN, and not a gain error. Its
+source is still to be found. Over the
+whole offset row (30 samples at each corner) the settled samples give mean plus 3 sigma of 160 to
+189% of full scale, and 3 to 15 samples a corner leave y outside 0.6 V about VCMY. The loop also leaves 11 mV at the output at zero
+amplitude and 2 uA without mismatch (3% of full scale), which row 1 subtracts.
 
 Chopper delay in the squarer
 ----------------------------

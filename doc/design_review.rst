@@ -85,14 +85,16 @@ the item is listed in ``signoff/pending`` and is said so here.
        y. Chopped, it is a 450 kHz square wave that slews y by about 2 V peak to peak at 2 uA, so y
        clips and its average is wrong. The law rows have no mismatch.
      - blocks rows 1 and 5
-     - A ripple-reduction loop that nulls the static offset ahead of the Miller stage.
-     - still open; ``make sweep-offset`` runs the 2 uA point as a chopped transient with mismatch
+     - A ripple-reduction loop in the OTA returns a correction current to the folding nodes ahead
+       of the demodulator.
+     - ``divider_tran`` with a static 50 nA at LP; the offset row on chopped transients. The ripple
+       is nulled, but a mismatch-dependent DC error remains and row 5 is still open
    * - DR13
      - With a static offset of 0.5% of the tail both CHOP-phase operating points rail, and their
        mean is the midpoint of the rails, whatever the offset.
      - blocks row 5 (false pass)
-     - A sample whose operating point lies more than 0.6 V from VCMY in either phase fails instead
-       of being averaged.
+     - The offset row averages a chopped transient of each sample over its last whole 20 us period,
+       and a sample whose y leaves 0.6 V about VCMY fails instead of being averaged.
      - offset bench and its measurement tests
    * - DR14
      - The converter amplifier's offset adds to VTIA - VREFT. At 2 uA a 3 mV offset moves the
