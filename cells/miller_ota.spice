@@ -26,8 +26,8 @@ XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.
 XCHF VDD VSS CHOP f1 f2 c1 c2 chopper
 
 * folded cascodes, 2.3 uA each
-XMC1 o1 pk c1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 o2 pk c2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 o1 pk c1 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2 o2 pk c2 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC3 o1 nk s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC4 o2 nk s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -54,8 +54,10 @@ XCS2 VSS sb sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 XCHR VDD VSS CHOP sa sb ip in chopper
 XCI1 ip VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI2 ip VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI5 ip VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI3 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI4 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI6 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * pseudo-resistors of a few hundred gigaohm hold the pump nodes at nk
 XPR1 pr1 ip ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -63,10 +65,11 @@ XPR2 pr1 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 p
 XPR3 pr2 in in in sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPR4 pr2 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* correction pair, about 5 uS from 200 kohm of degeneration over a 1.25 uA tail
-XMRT rt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* correction pair, about 6 uS from 100 kohm of degeneration over a 2.5 uA tail,
+* enough to null 2.5 uA of static offset
+XMRT rt nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR1 f1 ip r1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 f2 in r2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRR1 r1 rt VSS sky130_fd_pr__res_high_po w=0.35 l=108
-XRR2 r2 rt VSS sky130_fd_pr__res_high_po w=0.35 l=108
+XRR1 r1 rt VSS sky130_fd_pr__res_high_po w=0.35 l=54
+XRR2 r2 rt VSS sky130_fd_pr__res_high_po w=0.35 l=54
 .ends miller_ota
