@@ -57,23 +57,30 @@ loop settles in 100 to 150 us after a large offset, so the offset bench now aver
 transient over 180 to 200 us in place of the two CHOP-phase operating points, which cannot show
 the loop.
 
-This is the first recorded attempt at row 5, and it does not meet it. Over four mismatch samples
-at tt (``signoff sim ... offset --samples 4``) the output reads 0.08%, 10.5% and 92% of full scale,
-and one sample leaves y 0.62 V from VCMY. y then carries a sawtooth that steps the same way at
-every CHOP edge, which points to a charge packet per edge of about 3 fC into the 18 fF Miller
-capacitor. Halving every chopper switch did not change it (92% and 101% in the same samples), so
-switch charge injection is not the cause. The likely source is the loop itself: the sense
-capacitor's node jumps between the two pump voltages at every edge, and 10 fF across a pump
-difference of 0.1 to 0.3 V is 1 to 3 fC. A second attempt tested that: an undegenerated 17 uS correction pair and a 3.4 fF sense
-capacitor cut the kick-back about seventeen-fold, yet the same samples read 114% and 92%, so it
-is not the cause either, and the second attempt was not kept. The divider core alone, with ideal
-numerator currents (``divider_tran`` over four samples at tt), shows the same error: +0.51, +0.15
-and -0.38 V at y with no numerator and 0.2 V of numerator response on top, so the error is an
-offset inside divider_core, equivalent to about 2 nA at LP and LN, and not a gain error. Its
-source is still to be found. Over the
-whole offset row (30 samples at each corner) the settled samples give mean plus 3 sigma of 160 to
-189% of full scale, and 3 to 15 samples a corner leave y outside 0.6 V about VCMY. The loop also leaves 11 mV at the output at zero
-amplitude and 2 uA without mismatch (3% of full scale), which row 1 subtracts.
+This is the first recorded attempt at row 5, and it does not meet it. Over the whole offset row
+(30 samples at each corner) the samples whose y settles give mean plus 3 sigma of 160 to 189% of
+full scale, and 3 to 15 samples a corner leave y outside 0.6 V about VCMY. In the failing samples
+y carries a sawtooth that steps the same way at every CHOP edge. Halving every chopper switch did
+not change it, and neither did a 17 uS correction pair with a 3.4 fF sense capacitor, which cuts
+the charge that the sense node kicks back into OUT about seventeen-fold. Neither change was kept.
+
+The divider core alone, with ideal numerator currents (``divider_tran`` over four samples at tt),
+showed the same error: +0.51, +0.15 and -0.38 V at y with no numerator and the right 0.2 V of
+numerator response on top, so the error is an offset inside divider_core and not a gain error.
+Currents injected at internal nodes (``divider_probe``) showed that 100 nA of static current at
+the folding node, the load mirror, G2's folding node or the OTA output is nulled by the loop,
+while 1 nA of DC current after the demodulator moves y by 62 mV. The OTA's pfet cascodes
+(4/0.5) match to about 4 mV, so the folding nodes' voltages alternate by that much at every edge
+and the nodes' conductance turns it into a DC current after the demodulator.
+
+The second attempt, which is kept, enlarged the cascodes to 16/2 and widened the loop's
+correction range to 2.5 uA (2.5 uA tail, 100 kOhm degeneration, 15 pF pumps), because about one
+sample in eight needed more than the first loop's 1.2 uA. Over the whole row the settled samples
+now give mean plus 3 sigma of 88% of full scale at tt, 84% at ss_cold, 78% at ss_hot and 71% at
+ff_cold, and 16 of the 120 samples still leave y outside its range. The larger cascodes took the
+divider's margin at 100 uA and ff_cold from 77 to 62 degrees. The remaining offset, a median of
+about 22% of full scale, is still to be traced. The loop also leaves about 11 mV at the output at
+zero amplitude and 2 uA without mismatch (3% of full scale), which row 1 subtracts.
 
 Chopper delay in the squarer
 ----------------------------

@@ -88,7 +88,8 @@ the item is listed in ``signoff/pending`` and is said so here.
      - A ripple-reduction loop in the OTA returns a correction current to the folding nodes ahead
        of the demodulator.
      - ``divider_tran`` with a static 50 nA at LP; the offset row on chopped transients. The ripple
-       is nulled, but a mismatch-dependent DC error remains and row 5 is still open
+       is nulled, but an offset inside divider_core remains (mean plus 3 sigma 88% of full scale at
+       tt) and row 5 is still open
    * - DR13
      - With a static offset of 0.5% of the tail both CHOP-phase operating points rail, and their
        mean is the midpoint of the rails, whatever the offset.

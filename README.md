@@ -27,24 +27,24 @@ Sectored Receivers" (Alves, Aguiar, Santos), sections II to IV.
 Every figure below is from the schematic, because no block is drawn yet. They come from one
 `signoff run signoff/snr_estimator.toml` on 2026-12-23 (ending `SIGNOFF OPEN`), at the four locked
 corners (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ss_hot: 1.62 V, 85 C; ff_cold: 1.98 V, 0 C, with
-the passives at the corners' own extremes). k = 3.077e-6 A/V and a full scale of 0.385 V were
+the passives at the corners' own extremes). k = 3.094e-6 A/V and a full scale of 0.387 V were
 fitted at tt by `make fit-k`.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| 1 | law_idc.error_db, Idc of 2 to 100 uA | at most 2 dB | 1.72 dB | ss_hot | met |
-| 1 | law_vs.error_db, vs of 100 to 500 mV | at most 2 dB | 1.69 dB | ff_cold | met |
-| stretch | law_1ua.error_db | at most 2 dB | 3.76 dB | ss_hot | missed (gates nothing) |
-| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 77.3 deg | ff_cold, 100 uA | met on the schematic; the extracted core is still to come |
-| 3 | divider_ac.bw_khz | at least 50 kHz | 98.1 kHz | ss_hot | met on the schematic; the extracted core is still to come |
-| 4 | squarer_ac.bw_mhz | at least 8 MHz | 16.7 MHz | ss_hot | met |
-| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 188% (tt) | every corner | **unmet**, and up to half of the samples do not settle |
+| 1 | law_idc.error_db, Idc of 2 to 100 uA | at most 2 dB | 1.55 dB | ss_hot | met |
+| 1 | law_vs.error_db, vs of 100 to 500 mV | at most 2 dB | 1.51 dB | ff_cold | met |
+| stretch | law_1ua.error_db | at most 2 dB | 3.56 dB | ss_hot | missed (gates nothing) |
+| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 61.8 deg | ff_cold, 100 uA | met on the schematic; the extracted core is still to come |
+| 3 | divider_ac.bw_khz | at least 50 kHz | 104 kHz | ss_hot | met on the schematic; the extracted core is still to come |
+| 4 | squarer_ac.bw_mhz | at least 8 MHz | 16.4 MHz | ss_hot | met |
+| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 88% (tt) | every corner | **unmet**; 16 of 120 samples do not settle |
 | 6 | power.supply_uw | at most 600 uW | 250 uW | tt | met |
 | 7 | model_law.diff_db | at most 1 dB | none | | **not built** |
-| function | function.ratio_error_db at tt | at most 2 dB | 0.040 dB | tt | met |
-| function | function.ratio_error_db | at most 2 dB | 0.051 dB | ss_hot | met |
+| function | function.ratio_error_db at tt | at most 2 dB | 0.013 dB | tt | met |
+| function | function.ratio_error_db | at most 2 dB | 0.043 dB | ff_cold | met |
 | stability | tia_loop.pm_deg at 2 and 100 uA | at least 50 deg | 68.5 deg | ff_cold, 2 uA | met |
-| start-up | startup.error_db | at most 1 dB | 0.27 dB | ss_hot | met |
+| start-up | startup.error_db | at most 1 dB | 0.28 dB | ss_hot | met |
 
 Every unmet row and every part not yet built is listed with its reason in `signoff/pending`, which
 CI prints. The supply current at tt, Idc = 10 uA and vs = 500 mV (power bench) is 22 uA in bias,
@@ -95,7 +95,7 @@ A sweep writes what it printed to `sweeps/NAME.txt`, failures too.
 | VSP, VSN | input | 0.9 V common mode, vs of 0 to 500 mV peak differential |
 | IREF | input | 10 uA into the pin |
 | CHOP | input | 0 V and VDD, 450 kHz, 50% duty |
-| OUTP, OUTN | output | OUTP above OUTN by k·vs²/Idc, 0.385 V at full scale; 1 pF gate load, no DC load |
+| OUTP, OUTN | output | OUTP above OUTN by k·vs²/Idc, 0.387 V at full scale; 1 pF gate load, no DC load |
 
 ## Files
 
