@@ -15,6 +15,7 @@ unit-test:
 test: unit-test signoff
 
 signoff:
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 fit-k:

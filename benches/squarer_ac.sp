@@ -1,11 +1,11 @@
 row-4 squarer bandwidth at a dc input, the divider balanced at Idc = 10 uA and then held
 .include estimator.inc
-.param idc=10u vs=0 rhold=1e12 yhold=1.1
+.param idc=10u vs=0
 
-* y is held at its balanced value during the ac run, because the closed
-* divider loop would hold the squarer output node down below crossover
-Vhold yheld 0 {yhold}
-Rhold xdut.y yheld {rhold}
+* a 1 F capacitor holds G2's quad input at its balanced value for the ac run,
+* because the closed divider loop would hold the squarer output node down below
+* crossover; the loop stays closed at dc, so the operating point is the balanced one
+Chold xdut.xdivider.qp 0 1
 
 .control
 set num_threads=1
@@ -15,12 +15,6 @@ foreach phase 0 1
   foreach level 0.25 0.5
     alterparam chop_start = $phase
     alterparam vdiff = $level
-    alterparam rhold = 1e12
-    reset
-    op
-    let balanced = v(xdut.y)
-    alterparam yhold = $&balanced
-    alterparam rhold = 1m
     reset
     ac dec 20 10k 1g
     let response = v(xdut.lp) - v(xdut.ln)

@@ -109,3 +109,12 @@ the load impedance at the break is much higher than the OTA's output impedance, 
 holds at 100 MHz, so the rise is taken as a measurement error. The measurement takes the margin
 at the first fall through unity and lists any later crossing in its log. A two-injection loop
 measurement is needed to settle it.
+
+Held operating point of the squarer bench
+-----------------------------------------
+
+The squarer bandwidth bench first held y, and then G2's quad input, with a bench source through a
+small resistor. Either way the divider loop was open at DC, and with the ripple-reduction loop's
+high-impedance pump nodes the operating point converged only through ngspice's transient
+fallback. A 1 F capacitor on G2's quad input now opens the loop for the AC run alone, so the
+operating point is the closed loop's own and converges directly.

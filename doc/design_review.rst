@@ -115,6 +115,7 @@ the item is listed in ``signoff/pending`` and is said so here.
      - squarer_ac measured the node that the closed divider loop holds down, so a squarer with a
        1 MHz pole read about 50 MHz.
      - blocks row 4 (false pass)
-     - The loop is balanced at 10 uA, then y is held by a bench source during the AC run and the
-       loaded output is measured against its 10 kHz gain.
+     - The loop is balanced at 10 uA, and a 1 F bench capacitor on G2's quad input holds it there
+       during the AC run, so the loaded output is measured against its 10 kHz gain with the loop
+       open.
      - squarer_bw
