@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and again after the
-first review's fixes. Every fault below was shown with a concrete case. The table keeps the failing
+The faults below were found in the plan before any circuit was drawn, DR1 to DR11 in a first
+reading against the specification and DR12 to DR16 in a second one. Every fault was shown with a
+concrete case. The table keeps the failing
 case, its severity, the fix, and the test or run that covers it. Where the cover is still to come,
 the item is listed in ``signoff/pending`` and is said so here.
 
