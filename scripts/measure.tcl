@@ -169,10 +169,12 @@ proc measure::phase_deg {real imaginary} {
     return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
 }
 
-# phase margin at the gain crossover, the first fall of |T| through unity
-proc measure::phase_margin {rows} {
+# gain crossover (the first fall of |T| through unity): its frequency, its phase
+# margin, and the frequencies where |T| rises through unity again above it
+proc measure::crossover {rows} {
     set previous {}
     set unwrapped ""
+    set found {}
     foreach row $rows {
         lassign $row frequency real imaginary
         set gain [expr {hypot($real, $imaginary)}]
@@ -183,55 +185,29 @@ proc measure::phase_margin {rows} {
         }
         set unwrapped $phase
         if {$previous ne ""} {
-            lassign $previous last_gain last_phase
-            if {$last_gain >= 1.0 && $gain < 1.0} {
+            lassign $previous last_frequency last_gain last_phase
+            if {![dict exists $found margin] && $last_gain >= 1.0 && $gain < 1.0} {
                 set fraction [expr {log($last_gain) / (log($last_gain) - log($gain))}]
                 set margin [expr {180.0 + $last_phase + $fraction * ($phase - $last_phase)}]
                 while {$margin > 180} { set margin [expr {$margin - 360}] }
                 while {$margin <= -180} { set margin [expr {$margin + 360}] }
-                return $margin
+                dict set found margin $margin
+                dict set found frequency [expr {exp(log($last_frequency) + $fraction * (log($frequency) - log($last_frequency)))}]
+                dict set found later {}
+            } elseif {[dict exists $found margin] && $last_gain < 1.0 && $gain >= 1.0} {
+                dict lappend found later $frequency
             }
         }
-        set previous [list $gain $phase]
+        set previous [list $frequency $gain $phase]
     }
-    error "|T| never crosses unity"
-}
-
-# frequencies above the crossover where |T| rises through unity again
-proc measure::later_crossings {rows} {
-    set found {}
-    set fallen 0
-    set last_gain ""
-    foreach row $rows {
-        lassign $row frequency real imaginary
-        set gain [expr {hypot($real, $imaginary)}]
-        if {$last_gain ne ""} {
-            if {$last_gain >= 1.0 && $gain < 1.0} {
-                set fallen 1
-            } elseif {$fallen && $last_gain < 1.0 && $gain >= 1.0} {
-                lappend found $frequency
-            }
-        }
-        set last_gain $gain
+    if {![dict exists $found margin]} {
+        error "|T| never crosses unity"
     }
     return $found
 }
 
-proc measure::unity_frequency {rows} {
-    set previous {}
-    foreach row $rows {
-        lassign $row frequency real imaginary
-        set gain [expr {hypot($real, $imaginary)}]
-        if {$previous ne ""} {
-            lassign $previous last_frequency last_gain
-            if {$last_gain >= 1.0 && $gain < 1.0} {
-                set fraction [expr {log($last_gain) / (log($last_gain) - log($gain))}]
-                return [expr {exp(log($last_frequency) + $fraction * (log($frequency) - log($last_frequency)))}]
-            }
-        }
-        set previous [list $frequency $gain]
-    }
-    error "|T| never falls through unity"
+proc measure::phase_margin {rows} {
+    return [dict get [crossover $rows] margin]
 }
 
 # first frequency above the reference where the gain is 3 dB below its value there
@@ -265,15 +241,6 @@ proc measure::bandwidth {rows reference} {
         set previous [list $frequency $gain]
     }
     error "the gain never falls 3 dB below its value at $reference Hz"
-}
-
-proc measure::gain_at {rows frequency} {
-    foreach row $rows {
-        if {abs([lindex $row 0] - $frequency) <= 1e-9 * $frequency} {
-            return [expr {hypot([lindex $row 1], [lindex $row 2])}]
-        }
-    }
-    error "no point at $frequency Hz"
 }
 
 # zero-amplitude output as a share of full scale, a magnitude

@@ -36,9 +36,10 @@ proc post {mode folder constants_file} {
         loop {
             set margins {}
             dict for {name rows} [responses $folder loop_*.txt] {
-                set margin [measure::phase_margin $rows]
-                puts "loop $name: crossover [format %.4g [measure::unity_frequency $rows]] Hz, margin [format %.2f $margin] deg"
-                foreach frequency [measure::later_crossings $rows] {
+                set crossing [measure::crossover $rows]
+                set margin [dict get $crossing margin]
+                puts "loop $name: crossover [format %.4g [dict get $crossing frequency]] Hz, margin [format %.2f $margin] deg"
+                foreach frequency [dict get $crossing later] {
                     puts "loop $name: |T| rises through unity again at [format %.4g $frequency] Hz"
                 }
                 lappend margins $margin

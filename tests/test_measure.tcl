@@ -123,7 +123,8 @@ test margin-sign {an inverted loop loses 180 degrees} -body {
 test margin-first-crossing {the margin is taken where |T| first falls through unity, and a later rise is listed} -body {
     set rows [two_pole 1000 1e4 1e7]
     lappend rows [list 1e12 2.0 0.5] [list 2e12 0.5 0.5]
-    list [close_to [measure::phase_margin $rows] [two_pole_margin 1000 1e4 1e7] 1.0] [measure::later_crossings $rows]
+    set crossing [measure::crossover $rows]
+    list [close_to [dict get $crossing margin] [two_pole_margin 1000 1e4 1e7] 1.0] [dict get $crossing later]
 } -result {1 1e12}
 
 test margin-no-crossing {a loop that never reaches unity fails} -body {
