@@ -3,10 +3,16 @@ BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all validate test unit-test layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
 	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
 
-all: layout validate
+all: layout model validate
+
+model: build/model/snr_estimator.osdi
+
+build/model/snr_estimator.osdi: model/snr_estimator.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 validate:
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
