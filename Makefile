@@ -3,7 +3,7 @@ BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
 	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
 
 all: layout model validate
@@ -36,6 +36,9 @@ signoff: layout
 
 fit-k:
 	tclsh scripts/fit_k.tcl
+
+fit-model: model
+	tclsh scripts/fit_model.tcl
 
 plots:
 	tclsh scripts/plots.tcl

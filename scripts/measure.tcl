@@ -140,12 +140,12 @@ proc measure::function_errors {points} {
 }
 
 # wrdata file with a header line "frequency ..." and the given number of columns
-proc measure::columns {path count} {
+proc measure::columns {path count {scale frequency}} {
     set rows {}
     set lines [split [string trim [read_file $path]] \n]
     set header [lindex $lines 0]
-    if {[llength $header] != $count || [lindex $header 0] ne "frequency"} {
-        error "$path: header is not 'frequency' and [expr {$count - 1}] columns"
+    if {[llength $header] != $count || [lindex $header 0] ne $scale} {
+        error "$path: header is not '$scale' and [expr {$count - 1}] columns"
     }
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != $count} {
@@ -159,7 +159,7 @@ proc measure::columns {path count} {
         lappend rows $line
     }
     if {[llength $rows] < 2} {
-        error "$path: fewer than two frequencies"
+        error "$path: fewer than two rows"
     }
     return $rows
 }
