@@ -4,7 +4,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
-	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
+	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
 
 all: layout model validate
 
@@ -62,6 +62,12 @@ sweep-offset:
 
 sweep-tia-offset:
 	tclsh scripts/sweep.tcl tia_offset signoff/snr_estimator.toml tia_offset --corner $(CORNERS) --samples 30
+
+noise:
+	tclsh scripts/sweep.tcl noise signoff/snr_estimator.toml noise --corner $(CORNERS)
+
+noise-plot:
+	tclsh scripts/noise_plot.tcl
 
 # crossings of transistors against passives and the clock's mode changes, outside CI
 CROSSINGS := benches/crossings.toml

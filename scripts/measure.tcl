@@ -305,6 +305,55 @@ proc measure::worst {values direction} {
     return $worst
 }
 
+# output noise in V rms from a noise2 summary ("name = value" a line, as print all writes it):
+# the total and the part of it from flicker generators, whose names end in 1overf
+proc measure::noise_summary {path} {
+    set total ""
+    set flicker 0.0
+    set count 0
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name word] || ![string is double -strict $word]} {
+            error "$path: garbled line '$line'"
+        }
+        if {$name eq "onoise_total"} {
+            set total [expr {double($word)}]
+        } elseif {[string match onoise_total* $name] && [string match *1overf $name]} {
+            set flicker [expr {$flicker + $word * $word}]
+            incr count
+        }
+    }
+    if {$total eq ""} {
+        error "$path: no onoise_total"
+    }
+    if {$total <= 0} {
+        error "$path: onoise_total is not positive"
+    }
+    if {!$count} {
+        error "$path: no flicker generators"
+    }
+    set flicker [expr {sqrt($flicker)}]
+    if {$flicker > $total * (1 + 1e-6)} {
+        error "$path: flicker noise exceeds the total"
+    }
+    set white [expr {sqrt(max(0.0, $total * $total - $flicker * $flicker))}]
+    return [dict create total $total flicker $flicker white $white]
+}
+
+# rms noise as a share of the signal, in percent
+proc measure::noise_pct {rms signal} {
+    if {$signal <= 0} {
+        error "signal must be positive"
+    }
+    if {$rms < 0} {
+        error "noise must not be negative"
+    }
+    return [expr {$rms / $signal * 100.0}]
+}
+
 # design constants: ".param name = value" lines of the generated file
 proc measure::constants {path} {
     set found {}

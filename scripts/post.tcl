@@ -113,6 +113,24 @@ proc post {mode folder constants_file} {
                 print error_db [expr {abs(20.0 * log10($ramped / $settled))}]
             }
         }
+        noise {
+            set totals {}
+            set whites {}
+            foreach phase {high low} {
+                set signal [expr {[measure::value $log out_tone_$phase] - [measure::value $log out_zero_$phase]}]
+                set noise [measure::noise_summary [file join $folder summary_$phase.txt]]
+                set total [measure::noise_pct [dict get $noise total] $signal]
+                set white [measure::noise_pct [dict get $noise white] $signal]
+                puts [format "phase %s: signal %.4g mV, noise %.4g uV rms, %.4g uV of it flicker" $phase \
+                    [expr {$signal * 1e3}] [expr {[dict get $noise total] * 1e6}] [expr {[dict get $noise flicker] * 1e6}]]
+                print noise_pct_$phase $total
+                print white_pct_$phase $white
+                lappend totals $total
+                lappend whites $white
+            }
+            print noise_pct [measure::worst $totals max]
+            print white_pct [measure::worst $whites max]
+        }
         default {
             error "unknown mode '$mode'"
         }

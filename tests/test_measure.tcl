@@ -190,4 +190,24 @@ test injection-garbled {a file with the wrong columns or a garbled row fails, an
         $message [catch {measure::injection $folder/none.txt}]
 } -cleanup {removeDirectory injection} -match glob -result {1 1 *garbled row* 1}
 
+test noise-summary-known {total, flicker and white output noise; input-referred lines are left out} -body {
+    set noise [measure::noise_summary $cases/noise_summary_small.txt]
+    list [close_to [dict get $noise total] 1e-3 1e-12] [close_to [dict get $noise flicker] 6e-4 1e-12] \
+        [close_to [dict get $noise white] 8e-4 1e-12]
+} -result {1 1 1}
+
+test noise-summary-bad {a garbled line, a missing total, no flicker, too much flicker or no file fails} -body {
+    set result {}
+    foreach {name pattern} {garbled {*garbled line*5.0x00e-04'} no_total {*no onoise_total} no_flicker {*no flicker generators}
+            excess {*flicker noise exceeds the total} absent {missing input*}} {
+        lappend result [catch {measure::noise_summary $cases/noise_summary_$name.txt} message] [string match $pattern $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test noise-pct {share of the signal, and a signal that is not positive fails} -body {
+    list [close_to [measure::noise_pct 1e-3 2e-3] 50.0 1e-9] [catch {measure::noise_pct 1e-3 -2e-3}] \
+        [catch {measure::noise_pct 1e-3 0}]
+} -result {1 1 1}
+
 cleanupTests

@@ -108,4 +108,45 @@ test post-dinj-missing {no injection file fails} -setup {
     post dinj $folder $cases/constants.inc
 } -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {no dinj_*}
 
+proc run_noise {log high low} {
+    set ::printed {}
+    set folder [makeDirectory post_run]
+    set channel [open [file join $folder run.log] w]
+    puts $channel $log
+    close $channel
+    foreach phase {high low} name [list $high $low] {
+        if {$name ne ""} {
+            file copy -force $::cases/noise_summary_$name.txt [file join $folder summary_$phase.txt]
+        }
+    }
+    post noise $folder $::cases/constants.inc
+    return $::printed
+}
+
+set noise_log "out_zero_high = 0.0001\nout_tone_high = 0.0021\nout_zero_low = -2e-4\nout_tone_low = 0.0038"
+
+test post-noise-worse {each phase's share of its own signal, and the worse phase in either order} -body {
+    set result {}
+    foreach {high low} {small large large small} {
+        set figures [run_noise $noise_log $high $low]
+        foreach name {noise_pct_high noise_pct_low white_pct_high white_pct_low noise_pct white_pct} {
+            lappend result [format %.3f [dict get $figures $name]]
+        }
+    }
+    set result
+} -cleanup {removeDirectory post_run} -result {50.000 75.000 40.000 60.000 75.000 60.000 150.000 25.000 120.000 20.000 150.000 120.000}
+
+test post-noise-missing {a missing summary or operating point fails} -body {
+    list [catch {run_noise $noise_log small ""} message] [string match {missing input*summary_low.txt} $message] \
+        [catch {run_noise "out_zero_high = 0.0001\nout_tone_high = 0.0021\nout_zero_low = -2e-4" small small} message] $message
+} -cleanup {removeDirectory post_run} -result {1 1 1 {no value 'out_tone_low' in the log}}
+
+test post-noise-sign {an output that falls with the tone fails} -body {
+    run_noise "out_zero_high = 0.0021\nout_tone_high = 0.0001\nout_zero_low = -2e-4\nout_tone_low = 0.0038" small small
+} -cleanup {removeDirectory post_run} -returnCodes error -result {signal must be positive}
+
+test post-noise-garbled {a garbled summary fails} -body {
+    run_noise $noise_log small garbled
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {*garbled line*}
+
 cleanupTests
