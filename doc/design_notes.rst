@@ -434,3 +434,41 @@ third. The remaining unequal coupling is about 0.2 fF, from in to the ripple dem
 The sensitivity itself is the fault. A low-pass well below 450 kHz between the pump capacitors and
 the correction pair's gates, or pump wiring that sees both CHOP phases equally to a few
 attofarads, is the next step, and row 5 stays open on the extracted core until then.
+
+Output noise at 10 uA and 100 mV
+--------------------------------
+
+The ``noise`` bench estimates the output noise from .noise with CHOP held high and then low,
+since ngspice has no periodic noise analysis. Integrated from 10 Hz to 10 MHz and taken as a
+share of each phase's own output, the worse phase gives 182% at tt and 162 to 284% over the
+corners (``make noise``, schematic), against the 20% aimed at. Without the flicker noise of any
+device it still gives 59% at tt and 53 to 92% over the corners, the most at ss_hot, so the miss
+does not depend on how chopping treats flicker noise.
+
+At tt the white part comes mostly from the channel noise of the divider's load pfets XMLP and
+XMLN (0.55 mV rms each at the output), the eight quad devices of G1 and G2 (0.32 mV each) and the
+ripple loop's correction pair (0.26 mV each), against a held signal of 2.14 mV. Their current
+noise lands at LP and LN beside a signal current of about 1 nA (design review, DR10), while each
+load carries 56 uA. The flicker part comes from the same devices. They sit between the X-port
+modulators and the OTA's demodulator, so a running chopper moves their flicker noise to odd
+multiples of 450 kHz, where the averager removes it, and the held figure overstates it. No fix is
+made yet. The cells are unchanged, and the item stands in ``signoff/pending``.
+
+The held operating points converge by gmin stepping. A scratch transient from each one into the
+other held phase ended, after 200 us, within 2.4% (CHOP high) and 0.1% (CHOP low) of that phase's
+own operating point, so they are states the circuit holds.
+
+Noise analysis with KLU, and the poly resistors' noise
+------------------------------------------------------
+
+ngspice here is built with KLU and stops a .noise run under ``option KLU`` with "Noise simulation
+is not (yet) supported". The noise bench selects the Sparse solver with ``.options sparse``, so
+that it does not depend on the build's default. In a scratch run with Sparse, an RC of 1 MOhm and
+10 pF gave 20.33 uV rms over 1 Hz to 100 MHz against 20.36 uV from kT/C.
+
+A scratch deck checked once that res_high_po makes thermal noise in .noise. One segment of the
+averager, w = 0.35 um and l = 229 um, measured 228.8 kOhm at its operating point at tt, and its
+open-circuit noise density was 61.58 nV/sqrt(Hz) from 1 to 100 kHz, equal to sqrt(4kTR) at 27 C
+to within 1 ppm, with a flicker part of zero. In a scratch run of the whole circuit at tt, each
+of the averager's eight segments gave 9.7 uV rms at the output, which is the kT/C of the 11 pF
+on its side split four ways.

@@ -78,7 +78,12 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        which transient benches cannot see.
      - quality, no row
      - The datasheet states the output noise from .noise at that point as a share of the output.
-     - the .noise bench is still to come
+       The noise bench holds CHOP in each phase, feeds the tone as a DC difference at its rms and
+       integrates from 10 Hz to 10 MHz. The worse phase gives 162 to 284% over the corners, and
+       53 to 92% without flicker noise, against 20%, so the item is listed in
+       ``signoff/pending``.
+     - ``noise`` at every corner (``make noise``), with no row while it misses; its measurement
+       tests; ``doc/plots/noise.png``
    * - DR11
      - The chopper at G2's X port is a switched-capacitor load of about 1 MOhm for 0.5 pF, which
        lowers b by the ratio of the low-pass output impedance to it.

@@ -79,6 +79,16 @@ divider core measures 44,492 um².
 The second plot is a transient of the whole circuit at tt with the chopper running. The layout
 plot shows the drawn divider core.
 
+The output noise at Idc = 10 uA and vs = 100 mV is an estimate from .noise with CHOP held in
+each phase, since ngspice has no periodic noise analysis (`make noise`, schematic, not part of the
+sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 182% of the output at tt
+and 284% at ss_hot, and 59% and 92% without flicker noise, against the 20% aimed at. A running
+chopper moves the flicker noise of the chopped devices out of the band, which held phases cannot
+show, but it leaves the white noise of the divider's loads and the Gilbert quads. The item stands in `signoff/pending` (design notes, "Output noise at 10 uA
+and 100 mV").
+
+![output noise density](doc/plots/noise.png)
+
 ## Set-up and use
 
 The project needs ngspice, Magic, Netgen, KLayout, Tcl with tcllib, GNU make and the sign-off
@@ -110,6 +120,8 @@ Other targets:
 | `make sweep-bias` | bias currents and references at each corner |
 | `make sweep-offset` | chopped transients at zero amplitude over five mismatch seeds at tt |
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
+| `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
+| `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
 | `make crossings` | each block's shortest bench at the crossings of transistor and passive corners, CHOP stopped in either phase, a 500 kHz CHOP in step with the tone, and ambient steps |
 
 A sweep writes what it printed to `sweeps/NAME.txt`, failures too. The crossing corners are
