@@ -10,8 +10,9 @@ output noise at Idc = 10 uA and vs = 100 mV, estimated from .noise with the chop
 .options sparse
 
 * the signal is each held phase's own output, the operating point with the tone less the one
-* without it, so that noise and signal pass the same held circuit
-* the band runs from 10 Hz to 10 MHz; the averager's pole near 16 kHz sets its width, and only
+* without it, rather than k vs^2/Idc, so that noise and signal pass the same held circuit
+
+* the band runs from 10 Hz to 10 MHz. The averager's pole near 16 kHz sets its width, and only
 * the held phase's flicker noise depends on the lower end
 .control
 set num_threads=1

@@ -305,8 +305,8 @@ proc measure::worst {values direction} {
     return $worst
 }
 
-# output noise in V rms from a noise2 summary ("name = value" a line, as print all writes it):
-# the total and the part of it from flicker generators, whose names end in 1overf
+# total output noise in V rms and its flicker part from a noise2 summary written by print all,
+# one "name = value" a line, where flicker generators have names ending in 1overf
 proc measure::noise_summary {path} {
     set total ""
     set flicker 0.0
