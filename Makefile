@@ -3,7 +3,7 @@ BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset datasheet-table \
 	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
 
 all: layout model validate
@@ -40,7 +40,7 @@ fit-k:
 plots:
 	tclsh scripts/plots.tcl
 
-sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset
+sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset
 
 sweep-gilbert:
 	tclsh scripts/sweep.tcl gilbert_linearity $(BLOCKS) gilbert_linearity --corner $(CORNERS)
@@ -53,6 +53,9 @@ sweep-tia:
 
 sweep-divider:
 	tclsh scripts/sweep.tcl divider_loop signoff/snr_estimator.toml divider_loop --corner $(CORNERS) --at idc=2u,100u
+
+sweep-divider-pm:
+	tclsh scripts/sweep.tcl divider_pm signoff/snr_estimator.toml divider_loop --corner $(CORNERS) --at idc=2u,5u,14u,37u,100u
 
 sweep-bias:
 	tclsh scripts/sweep.tcl bias_op $(BLOCKS) bias_op --corner $(CORNERS)
