@@ -2,6 +2,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RUN ?= build/signoff/snr_estimator
+CORE_RUN ?= build/signoff/divider_core
 
 .PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset datasheet-table \
 	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
@@ -38,7 +40,10 @@ fit-k:
 	tclsh scripts/fit_k.tcl
 
 plots:
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(RUN)
+
+datasheet-table:
+	tclsh scripts/datasheet.tcl $(RUN) $(CORE_RUN)
 
 sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset
 

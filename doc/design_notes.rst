@@ -434,3 +434,17 @@ third. The remaining unequal coupling is about 0.2 fF, from in to the ripple dem
 The sensitivity itself is the fault. A low-pass well below 450 kHz between the pump capacitors and
 the correction pair's gates, or pump wiring that sees both CHOP phases equally to a few
 attofarads, is the next step, and row 5 stays open on the extracted core until then.
+
+Row 4 read from a reference below the squarer's passband
+--------------------------------------------------------
+
+Normalised to its gain at 10 kHz, the squarer's response in ``squarer_ac`` rises by 9.7 to
+15.7 dB to a plateau between 0.5 and 0.9 MHz before it rolls off (``signoff sim`` at the four
+corners, schematic, and the squarer response plot). ``bw_mhz`` is taken 3 dB below the 10 kHz
+gain, so it lands where the gain is already 12.7 to 18.7 dB below the plateau. The same response
+files give 9.4 MHz at tt, 8.5 MHz at ss_cold, 8.1 MHz at ss_hot and 11.0 MHz at ff_cold when the
+3 dB point is taken from the plateau, against the 34.2, 27.0, 26.6 and 52.3 MHz that ``bw_mhz``
+reports. In the ``signoff run`` with divider_core's layout key the plateau figure is 6.9 MHz at
+ss_hot. The fix is to take the reference on the plateau, or to make the bench's response flat
+down to its reference frequency. Row 4 has not been measured that way yet, and the ss_hot figure
+of 8.1 MHz leaves it almost no margin.

@@ -102,11 +102,13 @@ Other targets:
 | `make layout` | runs `layout/divider_core.tcl` in Magic and writes `build/layout/divider_core.gds` |
 | `make layout-plot` | draws `doc/plots/divider_core_layout.png` from the GDS with KLayout |
 | `make fit-k` | fits k and full scale to the ten row-1 points at tt and 27 C and writes `benches/constants.inc` |
-| `make unit-test` | the Tcl tests of the measurement and fitting code |
-| `make plots` | the law and settling plots, from the last sign-off run (needs gnuplot) |
+| `make unit-test` | the Tcl tests of the measurement, fitting and results-table code |
+| `make plots` | the datasheet's plots in `doc/plots/` from the sign-off run in `RUN` (default `build/signoff/snr_estimator`) and from `sweeps/divider_pm.txt` (needs gnuplot) |
+| `make datasheet-table` | writes `doc/datasheet_table.rst` from the sign-off runs in `RUN` and `CORE_RUN` (default `build/signoff/divider_core`) |
 | `make sweep-gilbert` | Gilbert port linearity at each corner |
 | `make sweep-squarer` | squarer bandwidth at each corner, block level |
 | `make sweep-tia`, `make sweep-divider` | loop phase margins at 2 and 100 uA at each corner |
+| `make sweep-divider-pm` | the divider loop's phase margin at 2, 5, 14, 37 and 100 uA at each corner |
 | `make sweep-bias` | bias currents and references at each corner |
 | `make sweep-offset` | chopped transients at zero amplitude over five mismatch seeds at tt |
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
