@@ -118,10 +118,10 @@ proc datasheet::list_table {caption rows} {
     set header {Row About Limit Minimum "Typical (tt)" Maximum Unit Source Status}
     foreach row [linsert $rows 0 $header] {
         append text \n
-        set lead "   * - "
+        set prefix "   * - "
         foreach cell $row {
-            append text "$lead[escape $cell]\n"
-            set lead "     - "
+            append text "$prefix[escape $cell]\n"
+            set prefix "     - "
         }
     }
     return $text
