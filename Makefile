@@ -2,8 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RUN ?= build/signoff/snr_estimator
+CORE_RUN ?= build/signoff/divider_core
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset datasheet-table \
 	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
 
 all: layout model validate
@@ -41,9 +43,12 @@ fit-model: model
 	tclsh scripts/fit_model.tcl
 
 plots:
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(RUN)
 
-sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset
+datasheet-table:
+	tclsh scripts/datasheet.tcl $(RUN) $(CORE_RUN)
+
+sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset
 
 sweep-gilbert:
 	tclsh scripts/sweep.tcl gilbert_linearity $(BLOCKS) gilbert_linearity --corner $(CORNERS)
@@ -56,6 +61,9 @@ sweep-tia:
 
 sweep-divider:
 	tclsh scripts/sweep.tcl divider_loop signoff/snr_estimator.toml divider_loop --corner $(CORNERS) --at idc=2u,100u
+
+sweep-divider-pm:
+	tclsh scripts/sweep.tcl divider_pm signoff/snr_estimator.toml divider_loop --corner $(CORNERS) --at idc=2u,5u,14u,37u,100u
 
 sweep-bias:
 	tclsh scripts/sweep.tcl bias_op $(BLOCKS) bias_op --corner $(CORNERS)
