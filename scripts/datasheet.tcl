@@ -78,11 +78,12 @@ proc datasheet::rows {config folder} {
         set summary [results::summary $row [results::figures $row $row_values]]
         set status [dict get $summary status]
 
-        if {[dict exists $statuses $name]} {
-            set judged [dict get $statuses $name]
-            if {($status eq "met") != ($judged eq "pass")} {
-                error "the run's report judges row $name '$judged', but its values give '$status'"
+        # met and unmet are the run's own verdict on the row
+        if {$status ne "not run"} {
+            if {![dict exists $statuses $name]} {
+                error "the run's report has no verdict on row $name"
             }
+            set status [expr {[dict get $statuses $name] eq "pass" ? "met" : "unmet"}]
         }
 
         if {$status eq "not run"} {

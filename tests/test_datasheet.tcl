@@ -41,10 +41,15 @@ test rows-known {limit, least, typical, greatest, unit, source and status of eac
     {{at most 1} {not run} {not run} {not run} dB {not run} {not run}}
     {{at most 50} 30 30 45 uV schematic met}} \n]
 
-test rows-report-disagrees {a row that the run's report judges otherwise fails} -body {
+test rows-report-verdict {a row reads as the run's report judges it} -body {
     set folder [altered_run report.json [replaced $cases/run/report.json {"name": "own", "status": "pass"} {"name": "own", "status": "fail"}]]
+    lindex [datasheet::rows [results::config $config_path] $folder] end end
+} -cleanup {removeDirectory altered_run} -result {unmet, 45 at slow}
+
+test rows-no-verdict {a row with values and no verdict in the report fails} -body {
+    set folder [altered_run report.json [replaced $cases/run/report.json {"name": "own", "status": "pass"} {"name": "else", "status": "pass"}]]
     datasheet::rows [results::config $config_path] $folder
-} -cleanup {removeDirectory altered_run} -returnCodes error -result {the run's report judges row own 'fail', but its values give 'met'}
+} -cleanup {removeDirectory altered_run} -returnCodes error -result {the run's report has no verdict on row own}
 
 test rows-other-run {a run of another configuration fails} -body {
     set folder [altered_run report.json [replaced $cases/run/report.json {"name": "demo"} {"name": "other"}]]
