@@ -7,6 +7,11 @@ row-4 squarer bandwidth at a dc input, the divider balanced at Idc = 10 uA and t
 * crossover; the loop stays closed at dc, so the operating point is the balanced one
 Chold xdut.xdivider.qp 0 1
 
+* the ripple loop's pump nodes are held the same way, because with CHOP held its
+* correction pair feeds y back onto the loads and takes the gain down below 50 kHz
+Cholp xdut.xdivider.xota.ip 0 1
+Choln xdut.xdivider.xota.in 0 1
+
 .control
 set num_threads=1
 set wr_singlescale
