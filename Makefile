@@ -4,7 +4,8 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all validate test unit-test model layout layout-plot signoff fit-k plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-bias sweep-offset sweep-tia-offset \
-	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
+	crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
+	records record-ramp record-sectors
 
 all: layout model validate
 
@@ -36,6 +37,17 @@ signoff: layout
 
 fit-k:
 	tclsh scripts/fit_k.tcl
+
+# long records on the model, outside CI
+RECORD_CARD := model/params/tt.inc
+
+records: record-ramp record-sectors
+
+record-ramp: model
+	tclsh scripts/record_ramp.tcl $(RECORD_CARD)
+
+record-sectors: model
+	tclsh scripts/record_sectors.tcl $(RECORD_CARD)
 
 plots:
 	tclsh scripts/plots.tcl

@@ -434,3 +434,13 @@ third. The remaining unequal coupling is about 0.2 fF, from in to the ripple dem
 The sensitivity itself is the fault. A low-pass well below 450 kHz between the pump capacitors and
 the correction pair's gates, or pump wiring that sees both CHOP phases equally to a few
 attofarads, is the next step, and row 5 stays open on the extracted core until then.
+
+Transient step of the model records
+-----------------------------------
+
+The first deck on the model read a 500 mV tone at 2 uA as 0.2616 V with transient steps of up to
+50 ns, against the 0.2658 V that the input loading, the squarer's pole and the card's k predict
+(estimated parameters, 27 C). The reading moved with the step limit, to 0.2648 V at 10 ns,
+0.2656 V at 5 ns and 0.2658 V at 2 ns and at 1 ns. The squarer's 25 MHz input pole is not the cause, because a scratch copy with that pole
+moved to 10 GHz still read 1.5% low at 50 ns. The records now limit the step to 5 ns. In the
+ambient ramp record, a run at 2.5 ns moved the output by at most 0.023 dB.

@@ -1,0 +1,2 @@
+* test card of another model
+.model nch nmos level=1 vto=0.5

@@ -110,11 +110,15 @@ Other targets:
 | `make sweep-bias` | bias currents and references at each corner |
 | `make sweep-offset` | chopped transients at zero amplitude over five mismatch seeds at tt |
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
+| `make records` | both long records on the Verilog-A model, `make record-ramp` and `make record-sectors`, with the parameter card named by `RECORD_CARD` (model/params/tt.inc unless given) |
 | `make crossings` | each block's shortest bench at the crossings of transistor and passive corners, CHOP stopped in either phase, a 500 kHz CHOP in step with the tone, and ambient steps |
 
 A sweep writes what it printed to `sweeps/NAME.txt`, failures too. The crossing corners are
 slow_crossing (ss, 1.62 V, 85 C, res low, cap high), fast_crossing (ff, 1.98 V, 0 C, res high, cap
 low) and fast_hot_low (ff, 1.62 V, 85 C), defined in `benches/crossings.toml` outside CI.
+
+A record writes its figures to `records/ramp.txt` or `records/sectors.txt` and its plots to
+`doc/plots/`. It stops with an error when ngspice fails or its output does not parse.
 
 ## Ports
 
@@ -137,5 +141,6 @@ low) and fast_hot_low (ff, 1.62 V, 85 C), defined in `benches/crossings.toml` ou
 | `scripts/` | measurement, fitting and sweep scripts (Tcl) |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `sweeps/` | records of the sweeps and crossing runs, each naming its command |
+| `records/` | the model's long records, each naming its command and card |
 | `tests/` | tests of the scripts, their cases and the planted faults |
 | `doc/` | design review table, design notes and plots |
