@@ -194,6 +194,8 @@ records::gnuplot $folder "set terminal pngcairo size 720,600 font ',10' noenhanc
 set output 'doc/plots/record_sectors.png'
 set multiplot layout 2,1 title 'best of eight sectors, model, card $card_path (make record-sectors)'
 set grid
+set lmargin at screen 0.13
+set rmargin at screen 0.8
 set logscale y
 set ylabel 'OUTP - OUTN (V)'
 set key outside right

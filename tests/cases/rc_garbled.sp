@@ -1,4 +1,4 @@
-rc step for the record runner test
+rc step with a garbled resistor line
 V1 in 0 pwl(0 0 1n 1)
 R1 in out
 C1 out 0 1n

@@ -1,4 +1,4 @@
-rc step for the record runner test
+rc step that stops at 1 us
 V1 in 0 pwl(0 0 1n 1)
 R1 in out 1k
 C1 out 0 1n
