@@ -46,6 +46,7 @@ set mean_square [records::mean_square $differential]
 
 # deck
 set sample 0.5e-6
+# steps of 50 ns read a tone 1.6% low on the model, and 5 ns is within 0.03 dB of 2.5 ns
 set step_limit 5e-9
 set name [dict get $card name]
 set deck [join [list \

@@ -44,6 +44,7 @@ foreach sector $sectors {
 
 # deck
 set sample 0.5e-6
+# steps of 50 ns read a tone 1.6% low on the model, and 5 ns is within 0.03 dB of 2.5 ns
 set step_limit 5e-9
 set lines [list \
     "eight sectors, model" \
