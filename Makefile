@@ -6,7 +6,8 @@ RUN ?= build/signoff/snr_estimator
 CORE_RUN ?= build/signoff/divider_core
 
 .PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset datasheet-table \
-	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
+	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
+	records record-ramp record-sectors
 
 all: layout model validate
 
@@ -41,6 +42,17 @@ fit-k:
 
 fit-model: model
 	tclsh scripts/fit_model.tcl
+
+# long records on the model, outside CI
+RECORD_CARD := model/params/tt.inc
+
+records: record-ramp record-sectors
+
+record-ramp: model
+	tclsh scripts/record_ramp.tcl $(RECORD_CARD)
+
+record-sectors: model
+	tclsh scripts/record_sectors.tcl $(RECORD_CARD)
 
 plots:
 	tclsh scripts/plots.tcl $(RUN)

@@ -486,3 +486,13 @@ reports. In the ``signoff run`` with divider_core's layout key the plateau figur
 ss_hot. The fix is to take the reference on the plateau, or to make the bench's response flat
 down to its reference frequency. Row 4 has not been measured that way yet, and the ss_hot figure
 of 8.1 MHz leaves it almost no margin.
+
+Transient step of the model records
+-----------------------------------
+
+The first deck on the model read a 500 mV tone at 2 uA as 0.2616 V with transient steps of up to
+50 ns, against the 0.2658 V that the input loading, the squarer's pole and the card's k predict
+(estimated parameters, 27 C). The reading moved with the step limit, to 0.2648 V at 10 ns,
+0.2656 V at 5 ns and 0.2658 V at 2 ns and at 1 ns. The squarer's 25 MHz input pole is not the cause, because a scratch copy with that pole
+moved to 10 GHz still read 1.5% low at 50 ns. The records now limit the step to 5 ns. In the
+ambient ramp record, a run at 2.5 ns moved the output by at most 0.023 dB.
