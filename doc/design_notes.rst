@@ -128,7 +128,7 @@ from VREFT. The pair is now undegenerated, 100/2 pfets at 4 uA each, with long f
 (10/10 nfets) and a 30/3 load mirror, so that every device after the pair
 reaches the input divided by its transconductance ratio to the pair. Over 30 mismatch samples at
 each corner, ``tia_offset`` on the schematic gives at most 1.73 mV for mean plus three sigma of
-|PD - VREFT| (sigma 0.36 mV), at ss_cold.
+\|PD - VREFT\| (sigma 0.36 mV), at ss_cold.
 
 Converter slew in the ambient ramp
 ----------------------------------
@@ -440,19 +440,27 @@ Output noise at 10 uA and 100 mV
 
 The ``noise`` bench estimates the output noise from .noise with CHOP held high and then low,
 since ngspice has no periodic noise analysis. Integrated from 10 Hz to 10 MHz and taken as a
-share of each phase's own output, the worse phase gives 182% at tt and 162 to 284% over the
+share of each phase's own output, the worse phase gives 210% at tt and 190 to 338% over the
 corners (``make noise``, schematic), against the 20% aimed at. Without the flicker noise of any
-device it still gives 59% at tt and 53 to 92% over the corners, the most at ss_hot, so the miss
+device it still gives 69% at tt and 62 to 109% over the corners, the most at ss_hot, so the miss
 does not depend on how chopping treats flicker noise.
 
-At tt the white part comes mostly from the channel noise of the divider's load pfets XMLP and
-XMLN (0.55 mV rms each at the output), the eight quad devices of G1 and G2 (0.32 mV each) and the
-ripple loop's correction pair (0.26 mV each), against a held signal of 2.14 mV. Their current
-noise lands at LP and LN beside a signal current of about 1 nA (design review, DR10), while each
-load carries 56 uA. The flicker part comes from the same devices. They sit between the X-port
-modulators and the OTA's demodulator, so a running chopper moves their flicker noise to odd
-multiples of 450 kHz, where the averager removes it, and the held figure overstates it. No fix is
-made yet. The cells are unchanged, and the item stands in ``signoff/pending``.
+The first version of the bench read 182% at tt (59% white), because with CHOP held the ripple
+loop's correction pair fed y back onto the loads below about 50 kHz and took part of the noise
+out of the band. A running chopper does not do that, so the bench now holds the pump nodes for
+the small signal, as squarer_ac does (design review, DR28).
+
+In that first run at tt the white part came mostly from the channel noise of the divider's load
+pfets XMLP and XMLN (0.55 mV rms each at the output), the eight quad devices of G1 and G2
+(0.32 mV each) and the ripple loop's correction pair (0.26 mV each), against a held signal of
+2.14 mV. Their current noise lands at LP and LN beside a signal current of about 1 nA (design
+review, DR10), while each load carries 56 uA. The flicker part comes from the same devices. They
+sit between the X-port modulators and the OTA's demodulator, so a running chopper moves their
+flicker noise to odd multiples of 450 kHz, where the averager removes it, and the held figure
+overstates it. The white part scales as the root of the standing currents over the signal current,
+so growing the Gilbert tails within row 6 cannot take it to 20%; a longer averager or a larger
+signal current per standing current would. No fix is made yet. The cells are unchanged, and the
+item stands in ``signoff/pending``.
 
 The held operating points converge by gmin stepping. A scratch transient from each one into the
 other held phase ended, after 200 us, within 2.4% (CHOP high) and 0.1% (CHOP low) of that phase's

@@ -2,8 +2,9 @@ Design review
 =============
 
 The faults below were found in the plan, DR1 to DR11 in a first reading against the
-specification and DR12 to DR16 in a second one before any circuit was drawn, and DR17 to DR27 after
-the first whole-circuit build, from its netlists, operating points and benches. Every fault was
+specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
+the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
+with the model and the datasheet's curves. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -79,8 +80,8 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - quality, no row
      - The datasheet states the output noise from .noise at that point as a share of the output.
        The noise bench holds CHOP in each phase, feeds the tone as a DC difference at its rms and
-       integrates from 10 Hz to 10 MHz. The worse phase gives 162 to 284% over the corners, and
-       53 to 92% without flicker noise, against 20%, so the item is listed in
+       integrates from 10 Hz to 10 MHz. The worse phase gives 190 to 338% over the corners, and
+       62 to 109% without flicker noise, against 20%, so the item is listed in
        ``signoff/pending``.
      - ``noise`` at every corner (``make noise``), with no row while it misses; its measurement
        tests; ``doc/plots/noise.png``
@@ -199,3 +200,18 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - The chopper switches alone take 0.2 to 1.2 ns, but the path through G1's quad source node
        still takes 7.4 ns at tt and 9.1 ns at ss_hot.
      - ``chopper_delay``; ``make chop-in-step``; listed in ``signoff/pending``
+   * - DR28
+     - With CHOP held, the ripple loop's correction pair feeds y back onto the loads and takes the
+       squarer_ac gain 9 to 16 dB down at 10 kHz, so row 4 was read against a reference below the
+       passband (26.6 MHz at ss_hot in place of 8.0 MHz).
+     - hid a near miss of row 4
+     - squarer_ac holds the ripple loop's pump nodes for the small signal as it holds G2's quad
+       input; the noise bench holds them too.
+     - squarer_ac at every corner in ``signoff run``; ``make noise``
+   * - DR29
+     - The model's constants come from block runs, so a slip in the top level's wiring moves the
+       whole circuit and not the model.
+     - hides top-level faults from the model
+     - model_law compares the fitted model with the whole circuit on the ten row-1 points at tt.
+     - model_law; the planted fault ``tests/faults/converter_reference.patch`` (the converter wired
+       to VCMY in place of VREFT) fails it
