@@ -491,9 +491,14 @@ gain, so it lands where the gain is already 12.7 to 18.7 dB below the plateau. T
 files give 9.4 MHz at tt, 8.5 MHz at ss_cold, 8.1 MHz at ss_hot and 11.0 MHz at ff_cold when the
 3 dB point is taken from the plateau, against the 34.2, 27.0, 26.6 and 52.3 MHz that ``bw_mhz``
 reports. In the ``signoff run`` with divider_core's layout key the plateau figure is 6.9 MHz at
-ss_hot. The fix is to take the reference on the plateau, or to make the bench's response flat
-down to its reference frequency. Row 4 has not been measured that way yet, and the ss_hot figure
-of 8.1 MHz leaves it almost no margin.
+ss_hot.
+
+The rise is the ripple loop, not the squarer. With CHOP held, its sense capacitor, pump capacitors
+and correction pair form a path from y back onto the loads, and the OTA's gain closes it below
+about 50 kHz, so the bench suppressed the node that it measures. squarer_ac now holds the pump
+nodes with 1 F, as it holds G2's quad input, and its gain is flat from 10 kHz to 1 MHz within
+0.7%. Row 4 then reads 8.04 MHz at ss_hot and 9.33 MHz at tt (``signoff sim``, schematic), met with
+almost no margin. The noise bench holds the same nodes (design review, DR28).
 
 Transient step of the model records
 -----------------------------------
@@ -501,6 +506,8 @@ Transient step of the model records
 The first deck on the model read a 500 mV tone at 2 uA as 0.2616 V with transient steps of up to
 50 ns, against the 0.2658 V that the input loading, the squarer's pole and the card's k predict
 (estimated parameters, 27 C). The reading moved with the step limit, to 0.2648 V at 10 ns,
-0.2656 V at 5 ns and 0.2658 V at 2 ns and at 1 ns. The squarer's 25 MHz input pole is not the cause, because a scratch copy with that pole
-moved to 10 GHz still read 1.5% low at 50 ns. The records now limit the step to 5 ns. In the
-ambient ramp record, a run at 2.5 ns moved the output by at most 0.023 dB.
+0.2656 V at 5 ns and 0.2658 V at 2 ns and at 1 ns. The squarer's 25 MHz input pole is not the
+cause, because a scratch copy with that pole moved to 10 GHz still read 1.5% low at 50 ns. The
+records now limit the step to 5 ns. In the ambient ramp record, a run at 2.5 ns moved the output
+by at most 0.023 dB. model_law runs the model through the row-1 decks themselves, whose 10 ns
+step leaves about 0.03 dB of this error in row 7.

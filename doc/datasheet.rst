@@ -1,0 +1,250 @@
+SNR estimator datasheet
+=======================
+
+Description
+-----------
+
+The SNR estimator measures the signal-to-noise ratio of one optical sector of an infrared
+wireless-LAN receiver on sky130. It takes the front end's differential pulse amplitude vs and the
+sector's ambient photocurrent Idc, whose shot noise sets the noise floor, and gives a differential
+output voltage
+
+    OUTP - OUTN = k·vs²/Idc
+
+where vs is the peak amplitude of a 1 MHz tone, or for any waveform twice its mean square.
+Best-sector selection and maximal-ratio combining act on this figure, and eight copies run side
+by side in the receiver. The circuit is hand-written SPICE at 1.8 V on nfet_01v8, nfet_01v8_lvt,
+pfet_01v8, res_high_po and cap_mim_m3_1, untrimmed, with no absolute voltage reference.
+
+The squarer's Gilbert multiplier G1 takes the signal on both ports. The divider forces a second,
+matched multiplier G2, which takes the converted ambient current x on one port and the output y
+on the other, to deliver the same current, so the Gilbert gain cancels. Both multipliers are
+chopped at their X ports, and the divider's OTA demodulates at its folding nodes, so their static
+errors move to the chopper frequency.
+
+::
+
+                +-------------+  VTIA   +--------------+  x (den)
+      PD  ----->| ambient_tia |-------->| low-pass, /b |-----------+
+                +-------------+         +--------------+           |
+                                                                   v
+                +-------------+  num    +-------------------------------+  y   +----------+
+     VSP/VSN -->|   squarer   |-------->|         divider_core          |----->| averager |--> OUTP/OUTN
+                | a1, a2, G1  |         | chopped Miller OTA, G2 in f/b |      +----------+
+                +-------------+         +-------------------------------+
+                     ^   ^ matched tails         ^   ^
+     IREF  --> bias -+---|-----------------------+   |      OTA currents, VREFT, VCMY, VREFO
+     CHOP  -------------+----------------------------+      chopper clock, 450 kHz
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Level
+   * - VDD, VSS
+     - supply
+     - 1.8 V (1.62 to 1.98 V) and 0 V; VSS is the substrate tie of every block
+   * - PD
+     - input
+     - photodiode cathode, held at VREFT = VDD/18, about 0.1 V; Idc of 1 to 100 uA leaves the pin
+   * - VSP, VSN
+     - input
+     - 0.9 V common mode, vs of 0 to 500 mV peak differential, about 290 kOhm between the pins
+   * - IREF
+     - input
+     - 10 uA into the pin, which sits near 0.93 V at tt
+   * - CHOP
+     - input
+     - 0 V and VDD, 450 kHz, duty 49 to 51%, from the receiver's clock
+   * - OUTP, OUTN
+     - output
+     - OUTP above OUTN by k·vs²/Idc, OUTN at VCMY = 11·VDD/18; about 0.9 MOhm each, for a 1 pF
+       gate load and no DC load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Range
+     - Notes
+   * - Supply
+     - 1.62 to 1.98 V
+     - VREFT and VCMY are ratios of VDD
+   * - Temperature
+     - 0 to 85 C
+     -
+   * - Ambient current Idc
+     - 2 to 100 uA
+     - the law holds down to 1 uA at every corner (stretch row)
+   * - Amplitude vs
+     - 100 to 500 mV peak
+     - through 1 kOhm a side in the benches
+   * - Photodiode capacitance
+     - 20 pF
+     - the benches' photodiode
+   * - CHOP
+     - 450 kHz, 49 to 51% duty
+     - kept incommensurate with the 1 MHz tone
+
+The sign-off corners are tt (tt, 1.8 V, 27 C, nominal passives), ss_cold (ss, 1.62 V, 0 C, res and
+cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, 0 C, res and cap
+low). k = 2.149e-6 A/V and the full scale of 0.2686 V (the output at vs = 500 mV and Idc = 2 uA)
+were fitted once at tt and 27 C on the transistors (``make fit-k``).
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the sign-off runs that it names (``make datasheet-table``). The
+estimator's rows run on the schematic of every block with estimated wire loads. divider_core is
+drawn, passes DRC and LVS in its own configuration, and rows 2 and 3 are judged there on its
+extracted netlist (core_pm and core_bw). Row 7 compares the Verilog-A model with the transistors.
+
+.. include:: datasheet_table.rst
+
+Supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent: 21 uA in
+bias, 35 uA in ambient_tia, 24 uA in squarer and 162 uA in divider_core (power bench, schematic).
+The drawn divider core measures 44,492 um².
+
+Rows not met, and limits of use
+-------------------------------
+
+Every item in this section stands in ``signoff/pending``, which CI prints.
+
+- Output noise. At Idc = 10 uA and vs = 100 mV the output noise, estimated from .noise with CHOP
+  held in each phase and integrated from 10 Hz to 10 MHz, is 210% of the output at tt and 190 to
+  338% over the corners, and 62 to 109% without flicker noise (``make noise``, schematic), against
+  the 20% aimed at. ngspice has no periodic noise analysis, so this is an estimate. A single
+  reading of the output after one averager time constant is therefore not an SNR estimate at that
+  point. A user averages it further, for example over a frame.
+- Extracted core. With divider_core's extracted netlist in the whole circuit, row 5 reads 6 to 95%
+  of full scale over the corners, startup up to 2.9 dB and law_vs 3.2 dB at tt, and row 4, read
+  against the squarer's passband, 6.9 MHz at ss_hot. Unequal CHOP coupling into the ripple loop's
+  pump nodes is the cause. The estimator's table above is on the schematic of divider_core.
+- At the fast crossing of transistors and passives the extracted divider loop has 47.4 degrees at
+  100 uA (``make crossing-divider``).
+- Row 4 is met with little margin: 8.04 MHz at ss_hot on the schematic.
+
+Model
+-----
+
+``model/snr_estimator.va`` is a Verilog-A model with the estimator's ports, compiled by OpenVAF
+(``make model`` writes ``build/model/snr_estimator.osdi``). It holds one equation a block and no
+chopper. Its parameters are fitted at each corner from block runs of the transistors by the
+model_law bench and committed as cards in ``model/params/CORNER.inc`` (``make fit-model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Block
+     - Equation
+     - Parameter
+     - tt
+   * - converter
+     - x = gx·Idc + x0 through one pole at fx
+     - gx, fx
+     - 2996 V/A, 20.0 kHz
+   * - squarer
+     - num = kq·va²·(1 - cq·va²), va being vs through one pole at fq
+     - kq, cq, fq
+     - 2.886e-7 A/V², 0.0073 /V², 20.4 MHz
+   * - divider
+     - d y/dt = 2π·fd/(kd·xd)·(num - kd·x·y), y within y_min to y_max
+     - kd, fd at xd
+     - 2.198e-5 A/V², 54.2 kHz at 5.96 mV
+   * - averager
+     - one RC into each output, r_avg and tau_avg
+     - r_avg, tau_avg
+     - 915 kOhm, 9.06 us
+   * - references
+     - VREFT and VCMY as ratios of VDD, PD held through r_pd, IREF into r_iref
+     - vreft_ratio, vcmy_ratio
+     - 0.0556, 0.611
+
+In a deck, after ``pre_osdi build/model/snr_estimator.osdi`` in the control block and the card's
+``.include``, one instance replaces the subcircuit::
+
+    Nsector vdd 0 pd vsp vsn iref chop outp outn snr_tt
+
+y_offset (0 V in the cards) adds an output offset, for records with mismatch. The model has no
+supply current, noise, chopper ripple or start-up, and its transient step should stay at 5 ns or
+less (design notes, "Transient step of the model records").
+
+The block runs are the converter's DC sweep and AC response with the bias cell, the squarer's
+numerator in each held CHOP phase with its outputs at the divider's load level, the divider's
+transfer at six x levels in each phase with a stand-in for G1, its range and its crossover, and the
+averager's resistance and pole. model_law then runs the ten row-1 points on the transistors and on
+the fitted model. Its worst difference is 0.32 dB at tt, 0.46 dB at ss_cold, 0.38 dB at ss_hot and
+0.24 dB at ff_cold (``make fit-model``, schematic blocks). At tt the largest is at Idc = 100 uA,
+because the model takes one kd, while G2's gain per x spreads by 0.30 to 0.47 dB over the six x
+levels of the fit.
+
+Long records on the model
+-------------------------
+
+Both records run the model with the tt card (``make records``). Their results are in
+``records/``.
+
+The ambient ramp holds Idc at 2 uA for 100 us, then runs three triangles from 2 to 100 uA and back,
+1 ms each way, under a 4-PPM stream (one 2-bit symbol every 2 us, 250 ns pulses of 500 mV with
+20 ns edges, seeded). Against 2·k·<v²>/Idc, the worst error after the first 100 us is 5.46 dB
+(output low) at the 2 uA turn, where the output lags the ambient. The output lags the ideal by
+18.0 us, and with that shift the rms error is 0.66 dB and the worst 3.07 dB.
+
+The sector record runs eight instances at different vs and Idc, two of them 0.80 dB apart, each
+with its own seeded output offset (3 sigma of 2.6% of full scale). As the ambient of some sectors
+ramps and steps, the ideal best sector goes 3, 4, 6, 4, 5, 7. The pick is wrong at 9.5% of the
+sample times after the first 100 us, all within 10 to 34 us after a change of the ideal pick, and
+at none outside 40 us windows after each change. The worst loss is 5.05 dB of SNR, at such a
+change.
+
+Curves
+------
+
+.. figure:: plots/law_idc.png
+
+   Row-1 law over Idc at vs = 500 mV at each corner, against k·vs²/Idc.
+
+.. figure:: plots/law_vs.png
+
+   Row-1 law over vs at Idc = 10 uA at each corner.
+
+.. figure:: plots/divider_pm.png
+
+   Divider loop phase margin over Idc at each corner (``make sweep-divider-pm``, schematic).
+
+.. figure:: plots/squarer_response.png
+
+   Squarer response against its gain at 10 kHz, both CHOP phases, DC inputs of 250 and 500 mV.
+
+.. figure:: plots/offset_histogram.png
+
+   Row-5 output at zero amplitude, 30 mismatch samples at each corner, with the 6% limit.
+
+.. figure:: plots/record_ramp.png
+
+   Ambient ramp record on the model.
+
+.. figure:: plots/record_sectors.png
+
+   Best-sector record on the model.
+
+.. figure:: plots/noise.png
+
+   Output noise density at tt in each held CHOP phase (``make noise-plot``).
+
+.. figure:: plots/divider_core_layout.png
+
+   The drawn divider core (``make layout-plot``).
+
+Each plot's title names the run that made it and whether it comes from the schematic, the
+extracted core or the model.
