@@ -1,16 +1,7 @@
 # the ambient ramp under a 4-PPM stream, on the model
 source [file join [file dirname [info script]] records.tcl]
 
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/record_ramp.tcl ?CARD?"
-    exit 2
-}
-set card_path [expr {[llength $argv] ? [lindex $argv 0] : "model/params/tt.inc"}]
-set osdi [file normalize build/model/snr_estimator.osdi]
-if {![file readable $osdi]} {
-    error "missing input: $osdi (make model)"
-}
-set card [records::card $card_path]
+lassign [records::start record_ramp.tcl $argv] card_path osdi card
 set k [dict get [measure::constants benches/constants.inc] k_fit]
 set folder build/records/ramp
 file mkdir $folder doc/plots records

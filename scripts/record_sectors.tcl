@@ -1,16 +1,7 @@
 # best of eight sectors, on the model
 source [file join [file dirname [info script]] records.tcl]
 
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/record_sectors.tcl ?CARD?"
-    exit 2
-}
-set card_path [expr {[llength $argv] ? [lindex $argv 0] : "model/params/tt.inc"}]
-set osdi [file normalize build/model/snr_estimator.osdi]
-if {![file readable $osdi]} {
-    error "missing input: $osdi (make model)"
-}
-set card [records::card $card_path]
+lassign [records::start record_sectors.tcl $argv] card_path osdi card
 set constants [measure::constants benches/constants.inc]
 set k [dict get $constants k_fit]
 set full_scale [dict get $constants full_scale]

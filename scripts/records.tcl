@@ -109,6 +109,20 @@ proc records::pwl {points} {
 }
 
 # the one ".model NAME snr_estimator_model name=value ..." card of a parameter file
+# the card named on the command line, or the tt card, and the compiled model
+proc records::start {script arguments} {
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh scripts/$script ?CARD?"
+        exit 2
+    }
+    set card_path [expr {[llength $arguments] ? [lindex $arguments 0] : "model/params/tt.inc"}]
+    set osdi [file normalize build/model/snr_estimator.osdi]
+    if {![file readable $osdi]} {
+        error "missing input: $osdi (make model)"
+    }
+    return [list $card_path $osdi [card $card_path]]
+}
+
 proc records::card {path} {
     set statements {}
     foreach line [split [measure::read_file $path] \n] {

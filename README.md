@@ -91,9 +91,9 @@ and 100 mV").
 
 ## Set-up and use
 
-The project needs ngspice, Magic, Netgen, KLayout, Tcl with tcllib, GNU make and the sign-off
-command `signoff`, with the sky130 PDK under `$PDK_ROOT`. ngspice, Magic, Netgen, KLayout and
-`signoff` come with the machine image, and the rest are Debian packages. `signoff` is the
+The project needs ngspice, OpenVAF, Magic, Netgen, KLayout, Tcl with tcllib, GNU make and the
+sign-off command `signoff`, with the sky130 PDK under `$PDK_ROOT`. ngspice, OpenVAF, Magic,
+Netgen, KLayout and `signoff` come with the machine image, and the rest are Debian packages. `signoff` is the
 project's sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which lists every unmet row with its measured
 figure.
@@ -101,7 +101,7 @@ figure.
 | Step | Command |
 |---|---|
 | Set-up: packages | `apt-get install -y tcl tcllib make git rsync` |
-| Set-up: draws the divider core and checks the configurations | `make` |
+| Set-up: draws the divider core, compiles the model and checks the configurations | `make` |
 | Main job: every row at every corner, both configurations | `make signoff` |
 | Tests: measurement tests, then the sign-off | `make test` |
 
@@ -112,6 +112,8 @@ Other targets:
 | `make layout` | runs `layout/divider_core.tcl` in Magic and writes `build/layout/divider_core.gds` |
 | `make layout-plot` | draws `doc/plots/divider_core_layout.png` from the GDS with KLayout |
 | `make fit-k` | fits k and full scale to the ten row-1 points at tt and 27 C and writes `benches/constants.inc` |
+| `make model` | compiles `model/snr_estimator.va` with OpenVAF into `build/model/snr_estimator.osdi` |
+| `make fit-model` | runs model_law at the four corners and writes the model's cards `model/params/CORNER.inc` |
 | `make unit-test` | the Tcl tests of the measurement, fitting and results-table code |
 | `make plots` | the datasheet's plots in `doc/plots/` from the sign-off run in `RUN` (default `build/signoff/snr_estimator`) and from `sweeps/divider_pm.txt` (needs gnuplot) |
 | `make datasheet-table` | writes `doc/datasheet_table.rst` from the sign-off runs in `RUN` and `CORE_RUN` (default `build/signoff/divider_core`) |
@@ -150,11 +152,12 @@ A record writes its figures to `records/ramp.txt` or `records/sectors.txt` and i
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `snr_estimator.spice` joins them |
+| `model/` | the Verilog-A model and its fitted cards, one a corner |
 | `layout/` | the Magic Tcl script that draws divider_core, and the layout plot's generator |
-| `benches/` | sign-off benches; `benches/blocks/` holds the block-level benches and their configuration |
+| `benches/` | sign-off benches; `benches/blocks/` holds the block-level benches and their configuration, `benches/model/` the block runs of model_law |
 | `scripts/` | measurement, fitting and sweep scripts (Tcl) |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `sweeps/` | records of the sweeps and crossing runs, each naming its command |
 | `records/` | the model's long records, each naming its command and card |
 | `tests/` | tests of the scripts, their cases and the planted faults |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | datasheet, design review table, design notes and plots |
