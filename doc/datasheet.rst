@@ -103,7 +103,8 @@ were fitted once at tt and 27 C on the transistors (``make fit-k``).
 Electrical characteristics
 --------------------------
 
-The table is generated from the sign-off runs that it names (``make datasheet-table``). The
+The table is generated from the sign-off runs that it names (``make datasheet-table``), which
+were the CI runs of both configurations on a clean clone of revision f9bc160. The
 estimator's rows run on the schematic of every block with estimated wire loads. divider_core is
 drawn, passes DRC and LVS in its own configuration, and rows 2 and 3 are judged there on its
 extracted netlist (core_pm and core_bw). Row 7 compares the Verilog-A model with the transistors.

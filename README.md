@@ -25,12 +25,13 @@ Sectored Receivers" (Alves, Aguiar, Santos), sections II to IV.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in CI on a clean clone of
-revision d146817 (2026-12-24). The estimator's configuration ends `SIGNOFF OPEN` and the divider
-core's ends `SIGNOFF PASS`. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
-(1.62 V, 85 C) and ff_cold (1.98 V, 0 C), with the passives at the corners' own extremes. The
-estimator's rows run on the schematic of every block. divider_core is drawn and passes DRC and LVS,
-and its own configuration judges rows 2 and 3 on its extracted netlist. k = 2.149e-6 A/V and a full
-scale of 0.269 V were fitted at tt by `make fit-k`.
+revision f9bc160 (2026-12-24). Both configurations end `SIGNOFF PASS`, and the open items of
+`signoff/pending` (below) are outside their rows. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C), with the passives at the corners'
+own extremes. The estimator's rows run on the schematic of every block. divider_core is drawn and
+passes DRC and LVS, and its own configuration judges rows 2 and 3 on its extracted netlist.
+k = 2.149e-6 A/V and a full scale of 0.269 V were fitted at tt by `make fit-k`. The datasheet,
+`doc/datasheet.rst`, gives every row's minimum, typical and maximum.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -41,10 +42,10 @@ scale of 0.269 V were fitted at tt by `make fit-k`.
 | 2 | core_loop.pm_deg at 2 and 100 uA (core_pm) | at least 50 deg | 57.7 deg | ff_cold, 100 uA | extracted core | met |
 | 3 | divider_ac.bw_khz | at least 50 kHz | 67.1 kHz | ss_hot | schematic | met |
 | 3 | divider_ac.bw_khz on the core alone (core_bw) | at least 50 kHz | 61.3 kHz | ss_hot | extracted core | met |
-| 4 | squarer_ac.bw_mhz | at least 8 MHz | 26.6 MHz | ss_hot | schematic | met |
+| 4 | squarer_ac.bw_mhz | at least 8 MHz | 8.04 MHz | ss_hot | schematic | met |
 | 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 4.95% | ff_cold | schematic | met |
 | 6 | power.supply_uw | at most 600 uW | 435 uW | tt | schematic | met |
-| 7 | model_law.diff_db | at most 1 dB | none | | | **not built** |
+| 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.32 dB | tt | model and schematic | met |
 | function | function.ratio_error_db at tt | at most 2 dB | 0.36 dB | tt | schematic | met |
 | function | function.ratio_error_db | at most 2 dB | 0.45 dB | ss_cold | schematic | met |
 | stability | tia_loop.pm_deg at 2 and 100 uA | at least 50 deg | 74.0 deg | ff_cold, 2 uA | schematic | met |
@@ -52,6 +53,19 @@ scale of 0.269 V were fitted at tt by `make fit-k`.
 | own | tia_offset.pd_offset_mv, mean plus 3 sigma of 30 samples | at most 15 mV | 1.73 mV | ss_cold | schematic | met |
 | own | tia_ramp.pd_lowest_mv, 2 to 100 uA in 10 us and back | at least 0 mV | 48.5 mV | ss_hot | schematic | met |
 | own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 2.73% | tt, 49% duty | schematic | met |
+
+Both planted circuit faults are caught in that run: the divider tapped one unit high fails
+law_idc, and the converter wired to VCMY in place of VREFT fails model_law. The planted layout
+fault fails divider_core's LVS. Row 4 is read with the ripple loop's pump nodes held for the small
+signal (design review, DR28), which leaves it little margin.
+
+The Verilog-A model, `model/snr_estimator.va`, is fitted at each corner from block runs by the
+model_law bench (`make fit-model`). Against the transistors on the ten row-1 points it differs by
+at most 0.32 dB at tt, 0.46 dB at ss_cold, 0.38 dB at ss_hot and 0.24 dB at ff_cold. On the tt
+card, the ambient ramp record (2 to 100 uA and back under a 4-PPM stream) lags the ideal by 18 us
+and is within 3.1 dB of it with that shift, 5.5 dB without. The best-of-eight record picks the
+wrong sector at 9.5% of its sample times, all within 34 us of a change of the best sector
+(`make records`, model).
 
 The offset rows run a chopped transient of 200 us for each sample, and signoff notes that their
 operating points converged only through ngspice's transient fallback. The ripple loop's pump nodes
@@ -81,11 +95,11 @@ plot shows the drawn divider core.
 
 The output noise at Idc = 10 uA and vs = 100 mV is an estimate from .noise with CHOP held in
 each phase, since ngspice has no periodic noise analysis (`make noise`, schematic, not part of the
-sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 182% of the output at tt
-and 284% at ss_hot, and 59% and 92% without flicker noise, against the 20% aimed at. A running
+sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 210% of the output at tt
+and 338% at ss_hot, and 69% and 109% without flicker noise, against the 20% aimed at. A running
 chopper moves the flicker noise of the chopped devices out of the band, which held phases cannot
-show, but it leaves the white noise of the divider's loads and the Gilbert quads. The item stands in `signoff/pending` (design notes, "Output noise at 10 uA
-and 100 mV").
+show, but it leaves the white noise of the divider's loads and the Gilbert quads. The item stands
+in `signoff/pending` (design notes, "Output noise at 10 uA and 100 mV").
 
 ![output noise density](doc/plots/noise.png)
 
