@@ -42,6 +42,25 @@ proc measure::points {text} {
     return $found
 }
 
+# one batch run of DECK in FOLDER, logged to run.log there; a failed run, or a log line that
+# matches REFUSED, fails
+proc measure::ngspice {folder deck refused} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b -o run.log $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: $output"
+    }
+    set log [read_file [file join $folder run.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase $refused $line]} {
+            error "ngspice in $folder: $line"
+        }
+    }
+    return $log
+}
+
 # values printed as "name = number" by meas and print
 proc measure::value {text name} {
     set found {}

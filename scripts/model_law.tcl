@@ -54,19 +54,8 @@ proc simulate {name deck prelude {extra {}} {init {}}} {
     puts -nonewline $channel [compose $deck $prelude $extra]
     close $channel
 
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
-    set log [measure::read_file [file join $run run.log]]
-    if {$status} {
-        error "$name: ngspice failed: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|measure.*fail|simulation\(s\) aborted|doanalyses:} $line]} {
-            error "$name: $line"
-        }
-    }
+    # the cells' shared subcircuits come twice and are ignored the second time, so only errors fail
+    measure::ngspice $run run.sp {^\s*error|measure.*fail|simulation\(s\) aborted|doanalyses:}
     return $run
 }
 

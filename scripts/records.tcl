@@ -412,21 +412,9 @@ proc records::pick_runs {times picks} {
 
 # one ngspice run in its own folder; a failed run or an incomplete data file stops the record
 proc records::simulate {folder deck data names stop} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b -o run.log $deck 2>@1} output]
-    cd $here
-    set log [file join $folder run.log]
-    if {$status} {
-        error "ngspice failed in $folder: $output"
-    }
     # ngspice drops a garbled element line with only a warning and falls back
     # from a failed operating point on its own, so both stop the record here
-    foreach line [split [measure::read_file $log] \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|aborted|ignored|singular matrix|stepping failed|no such vector} $line]} {
-            error "ngspice in $folder: $line"
-        }
-    }
+    measure::ngspice $folder $deck {^\s*error|timestep too small|aborted|ignored|singular matrix|stepping failed|no such vector}
     set columns [samples [file join $folder $data] $names]
     if {abs([lindex $columns 0 end] - $stop) > 1e-9 * $stop} {
         error "$folder: the samples end at [lindex $columns 0 end] s, not at $stop s"

@@ -210,4 +210,26 @@ test noise-pct {share of the signal, and a signal that is not positive fails} -b
         [catch {measure::noise_pct 1e-3 0}]
 } -result {1 1 1}
 
+test ngspice-refused {a log line that matches the refused pattern fails the run} -body {
+    set folder [file join [tcltest::temporaryDirectory] refused]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "refused\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(nowhere)\n.endc\n.end"
+    close $channel
+    catch {measure::ngspice $folder run.sp {^\s*error|not available}} message
+    file delete -force $folder
+    set message
+} -match glob -result {ngspice in *refused: *}
+
+test ngspice-clean {a clean run returns its log} -body {
+    set folder [file join [tcltest::temporaryDirectory] clean]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "clean\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end"
+    close $channel
+    set log [measure::ngspice $folder run.sp {^\s*error|no such vector}]
+    file delete -force $folder
+    measure::value $log level
+} -result 1.0
+
 cleanupTests
