@@ -1,0 +1,4 @@
+* a netlist cut off inside its subcircuit
+.subckt core VDD VSS CHOP ch chb ip in
+C0 ch ip 0.1f
+C1 chb in 30a
