@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff/snr_estimator
 CORE_RUN ?= build/signoff/divider_core
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset datasheet-table \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling datasheet-table \
 	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
 	records record-ramp record-sectors
 
@@ -60,7 +60,7 @@ plots:
 datasheet-table:
 	tclsh scripts/datasheet.tcl $(RUN) $(CORE_RUN)
 
-sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset
+sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling
 
 sweep-gilbert:
 	tclsh scripts/sweep.tcl gilbert_linearity $(BLOCKS) gilbert_linearity --corner $(CORNERS)
@@ -85,6 +85,13 @@ sweep-offset:
 
 sweep-tia-offset:
 	tclsh scripts/sweep.tcl tia_offset signoff/snr_estimator.toml tia_offset --corner $(CORNERS) --samples 30
+
+sweep-clock-coupling:
+	tclsh scripts/sweep.tcl clock_coupling $(BLOCKS) clock_coupling --corner tt,ss_hot -j 2
+
+# the extracted core's clock-to-pump capacitances; no row uses the bench, so signoff run skips it
+pump-coupling: layout
+	tclsh scripts/sweep.tcl pump_coupling signoff/divider_core.toml pump_coupling --corner tt -j 2
 
 noise:
 	tclsh scripts/sweep.tcl noise signoff/snr_estimator.toml noise --corner $(CORNERS)

@@ -435,6 +435,61 @@ The sensitivity itself is the fault. A low-pass well below 450 kHz between the p
 the correction pair's gates, or pump wiring that sees both CHOP phases equally to a few
 attofarads, is the next step, and row 5 stays open on the extracted core until then.
 
+Two benches follow this fault. The block bench ``clock_coupling`` runs the whole estimator at
+vs = 0 and Idc = 2 uA without mismatch, adds 1 fF from the ripple demodulator's ch or chb line to
+ip or in, one pair at a time, and prints the change of the output against a run without any added
+capacitor. The output is averaged over the last 20 us of 200 us in 50 ns steps, as in the offset
+deck. The plan asks for less than 10 mV per fF from each clock phase into each pump node at tt and
+ss_hot. The present schematic gives the figures below (``make sweep-clock-coupling``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added 1 fF
+     - tt (mV)
+     - ss_hot (mV)
+   * - ch to ip
+     - -98.4
+     - -86.5
+   * - ch to in
+     - +98.9
+     - +85.8
+   * - chb to ip
+     - +98.8
+     - +85.8
+   * - chb to in
+     - -98.4
+     - -86.5
+
+The bench ``pump_coupling`` of ``signoff/divider_core.toml`` reads the extracted core's capacitors
+between each clock net (CHOP and every chopper's ch and chb) and each pump net, and each clock
+net's imbalance C(clock, ip) - C(clock, in). The pump nets are given to ``scripts/coupling.tcl``
+in pairs, so that the filtered nodes of a low-pass can be added beside ip and in. Only the
+extracted wiring capacitors are counted, because the switches' own overlap capacitance lies in the
+device models and each pump node has one nfet and one pfet gated by each phase. No row uses the
+bench, so ``signoff run`` skips it and ``make pump-coupling`` runs it. On the present layout it gives
+the figures below (extracted core). Every other clock net couples to neither pump node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock net
+     - To ip (aF)
+     - To in (aF)
+     - Imbalance (aF)
+   * - xota_xchr_ch
+     - 144.4
+     - 348.6
+     - -204.2
+   * - xota_xchr_chb
+     - 185.4
+     - 146.6
+     - +38.8
+
+The four sensitivities are nearly equal in size, so the output follows the difference between
+the two phases' imbalances, 243 aF here. Weighted by the tt figures, these capacitors give about
++24 mV at the output, which has the sign and size of the +16 mV that the extracted core read.
+
 Output noise at 10 uA and 100 mV
 --------------------------------
 

@@ -138,6 +138,8 @@ Other targets:
 | `make sweep-bias` | bias currents and references at each corner |
 | `make sweep-offset` | chopped transients at zero amplitude over five mismatch seeds at tt |
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
+| `make sweep-clock-coupling` | the output change for 1 fF from each ripple-demodulator clock phase into each pump node, at tt and ss_hot |
+| `make pump-coupling` | the extracted divider core's capacitance from each clock net into each pump net, and each clock net's imbalance |
 | `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
 | `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
 | `make records` | both long records on the Verilog-A model, `make record-ramp` and `make record-sectors`, with the parameter card named by `RECORD_CARD` (model/params/tt.inc unless given) |
