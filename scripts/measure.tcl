@@ -305,6 +305,36 @@ proc measure::offset_pct {out full_scale} {
     return [expr {abs($out) / $full_scale * 100.0}]
 }
 
+# supply current of each block in A, from the power deck's branch currents; BLOCKS pairs each
+# block with its branch, and PHOTO_BRANCH carries the photocurrent, which is taken off it
+proc measure::block_currents {text blocks photo_branch} {
+    set photo [value $text photo_amps]
+    set supply [expr {[value $text supply_amps] - $photo}]
+    if {$supply <= 0} {
+        error "supply current less the photocurrent is not positive"
+    }
+    set result {}
+    set sum 0.0
+    foreach {block branch} $blocks {
+        set amps [value $text ${branch}_amps]
+        if {$branch eq $photo_branch} {
+            set amps [expr {$amps - $photo}]
+        }
+        if {$amps <= 0} {
+            error "$block draws no current from its branch"
+        }
+        dict set result $block $amps
+        set sum [expr {$sum + $amps}]
+    }
+
+    # a branch left out of the deck or counted twice shows here
+    if {abs($sum - $supply) > 0.01 * $supply} {
+        error [format "the blocks draw %.4g uA in all against %.4g uA from the supply" \
+            [expr {$sum * 1e6}] [expr {$supply * 1e6}]]
+    }
+    return $result
+}
+
 proc measure::worst {values direction} {
     if {![llength $values]} {
         error "no values"

@@ -103,6 +103,26 @@ proc post {mode folder constants_file} {
                 error "supply current or voltage is not positive"
             }
             print supply_uw [expr {($total - $photo) * $supply * 1e6}]
+
+            # the specification's budget in uA; the averager is passive, so its share goes to bias
+            set budgets {bias 30 converter 40 squarer 50 divider 50}
+            set currents [measure::block_currents $log {bias bias converter tia squarer squarer divider divider} tia]
+            set sum 0.0
+            dict for {block amps} $currents {
+                set microamps [expr {$amps * 1e6}]
+                set budget [dict get $budgets $block]
+                set over [expr {$microamps - $budget}]
+                puts [format "%s: %.1f uA against a budget of %g uA, %.1f uA %s" $block $microamps $budget \
+                    [expr {abs($over)}] [expr {$over > 0 ? "over" : "under"}]]
+                print ${block}_amps_ua $microamps
+                print ${block}_budget_ua $budget
+                print ${block}_over_ua $over
+                set sum [expr {$sum + $microamps}]
+            }
+            set budget [tcl::mathop::+ {*}[dict values $budgets]]
+            print blocks_amps_ua $sum
+            print blocks_budget_ua $budget
+            print blocks_over_ua [expr {$sum - $budget}]
         }
         startup {
             set ramped [measure::value $log out_ramped]

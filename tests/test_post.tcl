@@ -44,9 +44,40 @@ test post-startup {start-up error of a 10% low output, and a negative output giv
         [lindex [run_post startup "out_ramped = -0.36\nout_settled = 0.4"] 1]
 } -cleanup {removeDirectory post_run} -result {0.915 nan}
 
+# the photocurrent of 10 uA flows through the converter's branch
+set power_log "supply_amps = 1.5e-4\nsupply_volts = 1.8\nphoto_amps = 1e-5
+bias_amps = 2.0e-5\ntia_amps = 4.5e-5\nsquarer_amps = 2.5e-5\ndivider_amps = 6.0e-5"
+
 test post-power {supply power less the photocurrent} -body {
-    format %.1f [lindex [run_post power "supply_amps = 1.5e-4\nsupply_volts = 1.8\nphoto_amps = 1e-5"] 1]
+    format %.1f [dict get [run_post power $power_log] supply_uw]
 } -cleanup {removeDirectory post_run} -result 252.0
+
+test post-power-blocks {each block's current against its budget, the converter's without the photocurrent} -body {
+    set figures [run_post power $power_log]
+    set result {}
+    foreach block {bias converter squarer divider blocks} {
+        lappend result $block
+        foreach name {amps budget over} {
+            lappend result [format %.1f [dict get $figures ${block}_${name}_ua]]
+        }
+    }
+    set result
+} -cleanup {removeDirectory post_run} -result {bias 20.0 30.0 -10.0 converter 35.0 40.0 -5.0 squarer 25.0 50.0 -25.0\
+    divider 60.0 50.0 10.0 blocks 140.0 170.0 -30.0}
+
+test post-power-sum {blocks that do not add up to the supply current fail} -body {
+    run_post power [string map {"divider_amps = 6.0e-5" "divider_amps = 3.0e-5"} $power_log]
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {the blocks draw 110 uA in all against 140 uA*}
+
+test post-power-missing {a missing or garbled branch current fails} -body {
+    list [catch {run_post power [string map {"squarer_amps = 2.5e-5\n" ""} $power_log]} message] $message \
+        [catch {run_post power [string map {"bias_amps = 2.0e-5" "bias_amps = 2.0x-5"} $power_log]} message] $message
+} -cleanup {removeDirectory post_run} -result {1 {no value 'squarer_amps' in the log} 1 {not a number: '2.0x-5'}}
+
+test post-power-sign {a branch that draws no current fails} -body {
+    run_post power [string map {"bias_amps = 2.0e-5" "bias_amps = -2.0e-5" "divider_amps = 6.0e-5" "divider_amps = 1.0e-4"} \
+        $power_log]
+} -cleanup {removeDirectory post_run} -returnCodes error -result {bias draws no current from its branch}
 
 test post-mode {an unknown mode fails} -body {
     run_post nomode "x = 1"

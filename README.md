@@ -79,10 +79,21 @@ pump nodes"). At the fast crossing of transistors and passives the extracted div
 47.4 degrees at 100 uA. Both stand in `signoff/pending` with every other open item, and CI prints
 that list.
 
-The supply current at tt, Idc = 10 uA and vs = 500 mV (power bench) is 242 uA without the
-photocurrent: 21 uA in bias, 35 uA in ambient_tia, 24 uA in squarer and 162 uA in divider_core. G1's
-quad current flows from VDD through the divider's loads, so it counts in divider_core. The drawn
-divider core measures 44,492 um².
+The supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent, against
+the specification's budget of about 170 uA. The power bench prints each block's current beside its
+budget as `BLOCK_amps_ua`, `BLOCK_budget_ua` and `BLOCK_over_ua` (`signoff sim
+signoff/snr_estimator.toml power --corner tt`, schematic):
+
+| Block | Current | Budget |
+|---|---|---|
+| bias, with the passive averager | 20.6 uA | 30 uA |
+| ambient_tia, without the photocurrent | 35.0 uA | 40 uA |
+| squarer | 24.3 uA | 50 uA |
+| divider_core | 161.7 uA | 50 uA |
+
+G1's quad current flows from VDD through the divider's loads, so it counts in divider_core, and the
+squarer and the divider together draw 186 uA against their 100 uA. The drawn divider core measures
+44,492 um².
 
 ![law over the ambient current](doc/plots/law_idc.png)
 
