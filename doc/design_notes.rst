@@ -462,6 +462,91 @@ so growing the Gilbert tails within row 6 cannot take it to 20%; a longer averag
 signal current per standing current would. No fix is made yet. The cells are unchanged, and the
 item stands in ``signoff/pending``.
 
+The bench also prints the white output noise of each device class in each held phase, in mV
+(``white_CLASS_mv_PHASE``) and as a share of that phase's output (``white_CLASS_pct_PHASE``). The
+classes are found by instance name, and the first that matches takes the device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Instances
+   * - ``loads``
+     - XMLP and XMLN in divider_core
+   * - ``quads``
+     - XQA1, XQA2, XQB1 and XQB2 in G1 and in G2
+   * - ``correction``
+     - XMR1 and XMR2 in miller_ota
+   * - ``input_pair``
+     - XM1 and XM2 in miller_ota
+   * - ``resistors``
+     - every resistor, the bench's source resistors of CHOP and of the tone included
+   * - ``other``
+     - every other device
+
+The figures come from the noise2 plot that .noise leaves when it is given a points-per-summary
+argument. ngspice names a kit MOS device's integrated noise after its flattened instance, as in
+``onoise_total.m.xdut.xdivider.xmlp.msky130_fd_pr__pfet_01v8``, and each of its generators by one
+more ``.id``, ``.1overf`` and so on. Resistors and other non-BSIM devices take an underscore
+instead, as in ``onoise_total_r.xdut.xaverager.xrp1.rbody`` and its ``_thermal`` and ``_1overf``,
+and the PDK's res_high_po contributes two of them (``rbody`` and ``rhead``). The bench fails when a
+class finds no device, or when the classes' powers differ from the phase's total or white noise by
+more than 0.01% of its total power.
+
+At tt (``signoff sim signoff/snr_estimator.toml noise --corner tt``, schematic) the class figures of
+the two held phases agree within 0.01 mV, and the phases differ only in their signal, 2.14 mV with
+CHOP high and 2.40 mV with CHOP low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Devices
+     - White noise
+     - Share of the output, CHOP high and low
+     - Share of the white power
+     - With flicker noise
+   * - ``loads``
+     - 2
+     - 0.901 mV
+     - 42.1% and 37.5%
+     - 37.8%
+     - 2.86 mV
+   * - ``quads``
+     - 8
+     - 1.041 mV
+     - 48.6% and 43.3%
+     - 50.4%
+     - 2.44 mV
+   * - ``correction``
+     - 2
+     - 0.428 mV
+     - 20.0% and 17.8%
+     - 8.5%
+     - 2.19 mV
+   * - ``input_pair``
+     - 2
+     - 0.122 mV
+     - 5.7% and 5.1%
+     - 0.7%
+     - 1.07 mV
+   * - ``resistors``
+     - 181
+     - 0.215 mV
+     - 10.1% and 9.0%
+     - 2.2%
+     - 0.215 mV
+   * - ``other``
+     - 138
+     - 0.098 mV
+     - 4.6% and 4.1%
+     - 0.4%
+     - 0.25 mV
+
+The load sources and the quads each exceed the 20% aimed at on their own and carry 88% of the
+white power between them. The correction pair sits near 20%, and the input pair and the resistors
+stay well under it.
+
 The held operating points converge by gmin stepping. A scratch transient from each one into the
 other held phase ended, after 200 us, within 2.4% (CHOP high) and 0.1% (CHOP low) of that phase's
 own operating point, so they are states the circuit holds.

@@ -354,12 +354,9 @@ proc measure::worst {values direction} {
     return $worst
 }
 
-# total output noise in V rms and its flicker part from a noise2 summary written by print all,
-# one "name = value" a line, where flicker generators have names ending in 1overf
-proc measure::noise_summary {path} {
-    set total ""
-    set flicker 0.0
-    set count 0
+# "name = value" lines of a noise2 summary written by print all, as a dict
+proc measure::noise_entries {path} {
+    set entries {}
     foreach line [split [read_file $path] \n] {
         set line [string trim $line]
         if {$line eq ""} {
@@ -368,10 +365,22 @@ proc measure::noise_summary {path} {
         if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name word] || ![string is double -strict $word]} {
             error "$path: garbled line '$line'"
         }
+        dict set entries $name [expr {double($word)}]
+    }
+    return $entries
+}
+
+# total output noise in V rms and its flicker part from a noise2 summary, where flicker
+# generators have names ending in 1overf
+proc measure::noise_summary {path} {
+    set total ""
+    set flicker 0.0
+    set count 0
+    dict for {name value} [noise_entries $path] {
         if {$name eq "onoise_total"} {
-            set total [expr {double($word)}]
+            set total $value
         } elseif {[string match onoise_total* $name] && [string match *1overf $name]} {
-            set flicker [expr {$flicker + $word * $word}]
+            set flicker [expr {$flicker + $value * $value}]
             incr count
         }
     }
@@ -390,6 +399,89 @@ proc measure::noise_summary {path} {
     }
     set white [expr {sqrt(max(0.0, $total * $total - $flicker * $flicker))}]
     return [dict create total $total flicker $flicker white $white]
+}
+
+proc measure::device_class {classes device} {
+    dict for {class patterns} $classes {
+        foreach pattern $patterns {
+            if {[string match -nocase $pattern $device]} {
+                return $class
+            }
+        }
+    }
+    return other
+}
+
+# output noise of each device class in V rms, total and white, from a noise2 summary.
+# ngspice names a device's integrated noise onoise_total.DEVICE for BSIM models and
+# onoise_total_DEVICE for the others, and each of its generators by one more ".source" or
+# "_source" (m.xdut.xdivider.xmlp.msky130_fd_pr__pfet_01v8.id, r.xdut.xaverager.xrp1.rbody_thermal).
+# CLASSES pairs each class with glob patterns over DEVICE; a device goes to the first class that
+# matches and to "other" when none does
+proc measure::noise_classes {path classes} {
+    set entries [noise_entries $path]
+    set summary [noise_summary $path]
+
+    # device totals and their flicker generators
+    set devices {}
+    set flickers {}
+    dict for {name value} $entries {
+        if {$name eq "onoise_total" || ![regexp {^onoise_total[._](.+)$} $name -> device]} {
+            continue
+        }
+        if {$value < 0} {
+            error "$path: negative noise at '$name'"
+        }
+        if {[regexp {^(.+)[._]([^._]+)$} $name -> parent source] && $parent ne "onoise_total"
+                && [dict exists $entries $parent]} {
+            if {[string match *1overf $source]} {
+                dict set flickers $parent $value
+            }
+            continue
+        }
+        dict set devices $name $device
+    }
+    if {![dict size $devices]} {
+        error "$path: no device noise"
+    }
+
+    set powers {}
+    foreach class [concat [dict keys $classes] other] {
+        dict set powers $class {0.0 0.0 0}
+    }
+    dict for {name device} $devices {
+        set class [device_class $classes $device]
+        set power [expr {[dict get $entries $name] ** 2}]
+        set flicker [expr {[dict exists $flickers $name] ? [dict get $flickers $name] ** 2 : 0.0}]
+        if {$flicker > $power * (1 + 1e-6)} {
+            error "$path: flicker noise of $device exceeds its total"
+        }
+        lassign [dict get $powers $class] total white count
+        dict set powers $class [list [expr {$total + $power}] [expr {$white + max(0.0, $power - $flicker)}] \
+            [incr count]]
+    }
+
+    # powers add; a class that finds no device means a renamed instance
+    set result {}
+    set total_power 0.0
+    set white_power 0.0
+    dict for {class figures} $powers {
+        lassign $figures total white count
+        if {!$count && $class ne "other"} {
+            error "$path: no device in class $class"
+        }
+        set total_power [expr {$total_power + $total}]
+        set white_power [expr {$white_power + $white}]
+        dict set result $class [dict create total [expr {sqrt($total)}] white [expr {sqrt($white)}] devices $count]
+    }
+    foreach {name power} [list total $total_power white $white_power] {
+        set expected [expr {[dict get $summary $name] ** 2}]
+        if {abs($power - $expected) > 1e-4 * [dict get $summary total] ** 2} {
+            error [format "%s: the classes' %s noise adds up to %.4g uV against %.4g uV" $path $name \
+                [expr {sqrt($power) * 1e6}] [expr {sqrt($expected) * 1e6}]]
+        }
+    }
+    return $result
 }
 
 # rms noise as a share of the signal, in percent

@@ -32,7 +32,17 @@ proc worst_margin {loops} {
     return [measure::worst $margins min]
 }
 
+# device classes of the noise bench by instance, checked in order; the rest is "other"
+set noise_classes {
+    loads {*.xdivider.xml[pn].*}
+    quads {*.xsquarer.xg1.xq[ab][12].* *.xdivider.xg2.xq[ab][12].*}
+    correction {*.xdivider.xota.xmr[12].*}
+    input_pair {*.xdivider.xota.xm[12].*}
+    resistors {r*}
+}
+
 proc post {mode folder constants_file} {
+    global noise_classes
     set log [measure::read_file [file join $folder run.log]]
     switch -- $mode {
         law {
@@ -147,6 +157,16 @@ proc post {mode folder constants_file} {
                 print white_pct_$phase $white
                 lappend totals $total
                 lappend whites $white
+
+                # white noise of each device class beside the signal
+                dict for {class figures} [measure::noise_classes [file join $folder summary_$phase.txt] $noise_classes] {
+                    set rms [dict get $figures white]
+                    puts [format "phase %s, %s: %d devices, %.4g mV white, %.4g mV with flicker, %.3g%% of the white power" \
+                        $phase $class [dict get $figures devices] [expr {$rms * 1e3}] [expr {[dict get $figures total] * 1e3}] \
+                        [expr {100.0 * ($rms / [dict get $noise white]) ** 2}]]
+                    print white_${class}_mv_$phase [expr {$rms * 1e3}]
+                    print white_${class}_pct_$phase [measure::noise_pct $rms $signal]
+                }
             }
             print noise_pct [measure::worst $totals max]
             print white_pct [measure::worst $whites max]

@@ -205,6 +205,44 @@ test noise-summary-bad {a garbled line, a missing total, no flicker, too much fl
     set result
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+set noise_classes {
+    loads {*.xdivider.xml[pn].*}
+    quads {*.xsquarer.xg1.xq[ab][12].* *.xdivider.xg2.xq[ab][12].*}
+    correction {*.xdivider.xota.xmr[12].*}
+    input_pair {*.xdivider.xota.xm[12].*}
+    resistors {r*}
+}
+
+# white and total noise in uV and the device count of each class
+proc class_figures {path} {
+    set result {}
+    dict for {class figures} [measure::noise_classes $path $::noise_classes] {
+        lappend result $class [format %.3f [expr {[dict get $figures white] * 1e6}]] \
+            [format %.3f [expr {[dict get $figures total] * 1e6}]] [dict get $figures devices]
+    }
+    return $result
+}
+
+test noise-classes-known {each class's white and total noise; the converter's xm1 is not the input pair} -body {
+    class_figures $cases/noise_summary_classes.txt
+} -result {loads 600.000 750.000 2 quads 400.000 500.000 2 correction 280.000 350.000 2 input_pair 160.000 200.000 2\
+    resistors 120.000 120.000 2 other 40.000 102.956 2}
+
+test noise-classes-swap {the load sources' noise moved onto the quads moves between those classes} -body {
+    lrange [class_figures $cases/noise_summary_classes_swapped.txt] 0 7
+} -result {loads 400.000 500.000 2 quads 600.000 750.000 2}
+
+test noise-classes-bad {a garbled, missing or unbalanced summary, or a class with no device, fails} -body {
+    set result {}
+    foreach {name pattern} {garbled {*garbled line*} absent {missing input*}
+            classes_unbalanced {*the classes' total noise adds up to 1000 uV against 1100 uV}
+            small {*no device in class quads}} {
+        lappend result [catch {measure::noise_classes $cases/noise_summary_$name.txt $noise_classes} message] \
+            [string match $pattern $message]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
 test noise-pct {share of the signal, and a signal that is not positive fails} -body {
     list [close_to [measure::noise_pct 1e-3 2e-3] 50.0 1e-9] [catch {measure::noise_pct 1e-3 -2e-3}] \
         [catch {measure::noise_pct 1e-3 0}]

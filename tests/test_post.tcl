@@ -158,7 +158,7 @@ set noise_log "out_zero_high = 0.0001\nout_tone_high = 0.0021\nout_zero_low = -2
 
 test post-noise-worse {each phase's share of its own signal, and the worse phase in either order} -body {
     set result {}
-    foreach {high low} {small large large small} {
+    foreach {high low} {classes classes_large classes_large classes} {
         set figures [run_noise $noise_log $high $low]
         foreach name {noise_pct_high noise_pct_low white_pct_high white_pct_low noise_pct white_pct} {
             lappend result [format %.3f [dict get $figures $name]]
@@ -168,16 +168,33 @@ test post-noise-worse {each phase's share of its own signal, and the worse phase
 } -cleanup {removeDirectory post_run} -result {50.000 75.000 40.000 60.000 75.000 60.000 150.000 25.000 120.000 20.000 150.000 120.000}
 
 test post-noise-missing {a missing summary or operating point fails} -body {
-    list [catch {run_noise $noise_log small ""} message] [string match {missing input*summary_low.txt} $message] \
-        [catch {run_noise "out_zero_high = 0.0001\nout_tone_high = 0.0021\nout_zero_low = -2e-4" small small} message] $message
+    list [catch {run_noise $noise_log classes ""} message] [string match {missing input*summary_low.txt} $message] \
+        [catch {run_noise "out_zero_high = 0.0001\nout_tone_high = 0.0021\nout_zero_low = -2e-4" classes classes} message] $message
 } -cleanup {removeDirectory post_run} -result {1 1 1 {no value 'out_tone_low' in the log}}
 
 test post-noise-sign {an output that falls with the tone fails} -body {
-    run_noise "out_zero_high = 0.0021\nout_tone_high = 0.0001\nout_zero_low = -2e-4\nout_tone_low = 0.0038" small small
+    run_noise "out_zero_high = 0.0021\nout_tone_high = 0.0001\nout_zero_low = -2e-4\nout_tone_low = 0.0038" classes classes
 } -cleanup {removeDirectory post_run} -returnCodes error -result {signal must be positive}
 
 test post-noise-garbled {a garbled summary fails} -body {
-    run_noise $noise_log small garbled
+    run_noise $noise_log classes garbled
 } -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {*garbled line*}
+
+test post-noise-classes {each class's white noise in mV and as a share of its phase's signal} -body {
+    set figures [run_noise $noise_log classes classes_swapped]
+    set result {}
+    foreach phase {high low} {
+        foreach class {loads quads correction input_pair resistors other} {
+            lappend result [format %.3f [dict get $figures white_${class}_mv_$phase]] \
+                [format %.2f [dict get $figures white_${class}_pct_$phase]]
+        }
+    }
+    set result
+} -cleanup {removeDirectory post_run} -result {0.600 30.00 0.400 20.00 0.280 14.00 0.160 8.00 0.120 6.00 0.040 2.00\
+    0.400 10.00 0.600 15.00 0.280 7.00 0.160 4.00 0.120 3.00 0.040 1.00}
+
+test post-noise-unbalanced {classes that do not add up to the phase's total fail} -body {
+    run_noise $noise_log classes classes_unbalanced
+} -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {*adds up to 1000 uV against 1100 uV}
 
 cleanupTests

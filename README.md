@@ -109,8 +109,11 @@ each phase, since ngspice has no periodic noise analysis (`make noise`, schemati
 sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 210% of the output at tt
 and 338% at ss_hot, and 69% and 109% without flicker noise, against the 20% aimed at. A running
 chopper moves the flicker noise of the chopped devices out of the band, which held phases cannot
-show, but it leaves the white noise of the divider's loads and the Gilbert quads. The item stands
-in `signoff/pending` (design notes, "Output noise at 10 uA and 100 mV").
+show, but it leaves the white noise of the divider's loads and the Gilbert quads. The bench prints
+the white noise of each device class beside the signal, and at tt (`signoff sim` of the noise bench,
+schematic) the load sources give 0.90 mV and the eight quad devices 1.04 mV against 2.14 mV of
+output with CHOP high. The item stands in `signoff/pending` (design notes, "Output noise at 10 uA
+and 100 mV").
 
 ![output noise density](doc/plots/noise.png)
 
