@@ -596,3 +596,33 @@ cause, because a scratch copy with that pole moved to 10 GHz still read 1.5% low
 records now limit the step to 5 ns. In the ambient ramp record, a run at 2.5 ns moved the output
 by at most 0.023 dB. model_law runs the model through the row-1 decks themselves, whose 10 ns
 step leaves about 0.03 dB of this error in row 7.
+
+Servo of the OTA's open-loop gain bench
+---------------------------------------
+
+``ota_ac`` read an open-loop gain of -220 dB with CHOP high and -195 dB with CHOP low at tt. Its
+servo reached INN through 1 GOhm, which served while the ripple loop's correction pair returned its
+current to the folding nodes. Since the correction pair sinks its 5 uA tail from the OTA's inputs,
+the servo could not carry INN's share of it. INN fell to 0.21 V, the input pair's tail went into
+triode and OUT sat at 1.78 V. The servo now reaches INN through an inductor, which carries that
+current at DC and leaves INN held by its 1 F above a few microhertz. The dominant pole is near
+5 Hz, so the gain is now read at 0.1 Hz in place of 10 Hz, where it lies 6 dB low. At tt
+(``signoff sim benches/blocks/blocks.toml ota_ac``, schematic) the bench gives 127.2 dB in both
+phases, 12.6 MHz of gain-bandwidth from the gain at 100 kHz, and 4.1 and 4.7 degrees of lag beyond
+90 degrees at 7 MHz.
+
+Pump nodes in the divider's DC transfer
+---------------------------------------
+
+``divider_dc`` read nonlinearities of 25.8% (CHOP high) and 21.6% (CHOP low) at x = 6 mV and 0.56%
+at 300 mV at tt. In a DC solution the ripple loop's pump nodes see only their pseudo-resistors, so
+their difference is left to the solver's current tolerance, and the undegenerated correction pair
+turns a fraction of a millivolt of it into nanoamperes at the loads. At x = 6 mV one nanoampere
+moves y by 7.5 mV. The sweep point at zero numerator had 0.64 mV between the pump nodes and put y
+69 mV below VCMY, between neighbours at -21 and +21 mV. The chord through that point also set the
+slopes ``y6_high_v_per_na`` and ``y6_low_v_per_na`` 55% and 46% high. The bench now ties the pump
+nodes together through 1 MOhm, which holds the ripple loop at rest in the DC solution, and gives the
+error as a share of the 0.269 V full scale in place of 0.4 V. At tt (``signoff sim
+benches/blocks/blocks.toml divider_dc``, schematic) both phases give 7.51 mV/nA and 0.71% at
+x = 6 mV and 0.156 mV/nA and 0.83% at 300 mV, and the ratio of the slopes is 48.2 against the 50 of
+the denominators.

@@ -11,11 +11,13 @@ VIP inps 0 dc {vcm} ac 1
 RIP inps inp 50k
 RIN inns inn 50k
 
-* dc servo on inn, open above a nanohertz; its sign follows the phase
+* dc servo on inn, open above a few microhertz; its sign follows the phase
+* the correction pair sinks its tail current from the inputs, so the servo reaches inn through an
+* inductor that carries it at dc
 ESV sv cmn out yref {sg*0.01}
 VCM cmn 0 {vcm}
 VYR yref 0 {vcmy+0.2}
-RSV sv inns 1g
+LSV sv inns 1g
 CSV inns 0 1
 
 Xdut vdd 0 inp inn chop out ib miller_ota
@@ -34,18 +36,19 @@ Cwy out 0 30f
 set num_threads=1
 save out inp inn ib vdd#branch xdut.f1 xdut.c1 xdut.o1 xdut.o2 xdut.s1 xdut.tail
 
+* the dominant pole is near 5 Hz, so the dc gain is read at 0.1 Hz
 op
 print v(out) v(ib) v(xdut.f1) v(xdut.c1) v(xdut.o1) v(xdut.o2) v(xdut.s1) v(xdut.tail)
 let idd_ua = -i(vdd)*1e6
 print idd_ua
-ac dec 20 1 1g
+ac dec 20 10m 1g
 let g = v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
 let a0 = -1000
 let a100k = -1000
 let ph7m = 1000
-meas ac a0 find gdb at=10
+meas ac a0 find gdb at=0.1
 meas ac a100k find gdb at=1e5
 meas ac ph7m find gph at=7e6
 setplot const
@@ -57,14 +60,14 @@ alterparam chopv=0
 alterparam sg=-1
 reset
 op
-ac dec 20 1 1g
+ac dec 20 10m 1g
 let g = -v(out)/(v(inp)-v(inn))
 let gdb = db(g)
 let gph = 180/pi*cph(g)
 let a0 = -1000
 let a100k = -1000
 let ph7m = 1000
-meas ac a0 find gdb at=10
+meas ac a0 find gdb at=0.1
 meas ac a100k find gdb at=1e5
 meas ac ph7m find gph at=7e6
 setplot const
