@@ -602,10 +602,10 @@ Servo of the OTA's open-loop gain bench
 
 ``ota_ac`` read an open-loop gain of -220 dB with CHOP high and -195 dB with CHOP low at tt. Its
 servo reached INN through 1 GOhm, which carries almost no DC current, while the ripple loop's
-correction pair sinks its 5 uA tail from the OTA's inputs. INN fell to 0.21 V, the input pair's tail went into
-triode and OUT sat at 1.78 V. The servo now reaches INN through an inductor, which carries that
-current at DC and leaves INN held by its 1 F above a few microhertz. The dominant pole is near
-5 Hz, so the gain is now read at 0.1 Hz in place of 10 Hz, where it lies 6 dB low. At tt
+correction pair sinks its 5 uA tail from the OTA's inputs. INN fell to 0.21 V, the input pair's
+tail went into triode and OUT sat at 1.78 V. The servo now reaches INN through an inductor, which
+carries that current at DC and leaves INN held by its 1 F above a few microhertz. The dominant pole
+is near 5 Hz, so the gain is now read at 0.1 Hz in place of 10 Hz, where it lies 6 dB low. At tt
 (``signoff sim benches/blocks/blocks.toml ota_ac``, schematic) the bench gives 127.2 dB in both
 phases, 12.6 MHz of gain-bandwidth from the gain at 100 kHz, and 4.1 and 4.7 degrees of lag beyond
 90 degrees at 7 MHz.
