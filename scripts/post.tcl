@@ -32,7 +32,8 @@ proc worst_margin {loops} {
     return [measure::worst $margins min]
 }
 
-# device classes of the noise bench by instance, checked in order; the rest is "other"
+# device classes of the noise bench by ngspice device name, checked in order; a resistor is
+# known by its element letter, and the rest is "other"
 set noise_classes {
     loads {*.xdivider.xml[pn].*}
     quads {*.xsquarer.xg1.xq[ab][12].* *.xdivider.xg2.xq[ab][12].*}
