@@ -517,6 +517,91 @@ so growing the Gilbert tails within row 6 cannot take it to 20%; a longer averag
 signal current per standing current would. No fix is made yet. The cells are unchanged, and the
 item stands in ``signoff/pending``.
 
+The bench also prints the white output noise of each device class in each held phase, in mV
+(``white_CLASS_mv_PHASE``) and as a share of that phase's output (``white_CLASS_pct_PHASE``). The
+classes are found by instance name, and the first that matches takes the device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Instances
+   * - ``loads``
+     - XMLP and XMLN in divider_core
+   * - ``quads``
+     - XQA1, XQA2, XQB1 and XQB2 in G1 and in G2
+   * - ``correction``
+     - XMR1 and XMR2 in miller_ota
+   * - ``input_pair``
+     - XM1 and XM2 in miller_ota
+   * - ``resistors``
+     - every resistor, the bench's source resistors of CHOP and of the tone included
+   * - ``other``
+     - every other device
+
+The figures come from the noise2 plot that .noise leaves when it is given a points-per-summary
+argument. ngspice names a kit MOS device's integrated noise after its flattened instance, as in
+``onoise_total.m.xdut.xdivider.xmlp.msky130_fd_pr__pfet_01v8``, and each of its generators by one
+more ``.id``, ``.1overf`` and so on. Resistors and other non-BSIM devices take an underscore
+instead, as in ``onoise_total_r.xdut.xaverager.xrp1.rbody`` and its ``_thermal`` and ``_1overf``,
+and the PDK's res_high_po contributes two of them (``rbody`` and ``rhead``). The bench fails when a
+class finds no device, or when the classes' powers differ from the phase's total or white noise by
+more than 0.01% of its total power.
+
+At tt (``signoff sim signoff/snr_estimator.toml noise --corner tt``, schematic) the class figures of
+the two held phases agree within 0.01 mV, and the phases differ only in their signal, 2.14 mV with
+CHOP high and 2.40 mV with CHOP low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Devices
+     - White noise
+     - Share of the output, CHOP high and low
+     - Share of the white power
+     - With flicker noise
+   * - ``loads``
+     - 2
+     - 0.901 mV
+     - 42.1% and 37.5%
+     - 37.8%
+     - 2.86 mV
+   * - ``quads``
+     - 8
+     - 1.041 mV
+     - 48.6% and 43.3%
+     - 50.4%
+     - 2.44 mV
+   * - ``correction``
+     - 2
+     - 0.428 mV
+     - 20.0% and 17.8%
+     - 8.5%
+     - 2.19 mV
+   * - ``input_pair``
+     - 2
+     - 0.122 mV
+     - 5.7% and 5.1%
+     - 0.7%
+     - 1.07 mV
+   * - ``resistors``
+     - 181
+     - 0.215 mV
+     - 10.1% and 9.0%
+     - 2.2%
+     - 0.215 mV
+   * - ``other``
+     - 138
+     - 0.098 mV
+     - 4.6% and 4.1%
+     - 0.4%
+     - 0.25 mV
+
+The load sources and the quads each exceed the 20% aimed at on their own and carry 88% of the
+white power between them. The correction pair sits near 20%, and the input pair and the resistors
+stay well under it.
+
 The held operating points converge by gmin stepping. A scratch transient from each one into the
 other held phase ended, after 200 us, within 2.4% (CHOP high) and 0.1% (CHOP low) of that phase's
 own operating point, so they are states the circuit holds.
@@ -566,3 +651,32 @@ cause, because a scratch copy with that pole moved to 10 GHz still read 1.5% low
 records now limit the step to 5 ns. In the ambient ramp record, a run at 2.5 ns moved the output
 by at most 0.023 dB. model_law runs the model through the row-1 decks themselves, whose 10 ns
 step leaves about 0.03 dB of this error in row 7.
+
+Servo of the OTA's open-loop gain bench
+---------------------------------------
+
+``ota_ac`` read an open-loop gain of -220 dB with CHOP high and -195 dB with CHOP low at tt. Its
+servo reached INN through 1 GOhm, which carries almost no DC current, while the ripple loop's
+correction pair sinks its 5 uA tail from the OTA's inputs. INN fell to 0.21 V, the input pair's
+tail went into triode and OUT sat at 1.78 V. The servo now reaches INN through an inductor, which
+carries that current at DC and leaves INN held by its 1 F above a few microhertz. The dominant pole
+is near 5 Hz, so the gain is now read at 0.1 Hz in place of 10 Hz, where it lies 6 dB low. At tt
+(``signoff sim benches/blocks/blocks.toml ota_ac``, schematic) the bench gives 127.2 dB in both
+phases, 12.6 MHz of gain-bandwidth from the gain at 100 kHz, and 4.1 and 4.7 degrees of lag beyond
+90 degrees at 7 MHz.
+
+Pump nodes in the divider's DC transfer
+---------------------------------------
+
+``divider_dc`` read nonlinearities of 25.8% (CHOP high) and 21.6% (CHOP low) at x = 6 mV and 0.56%
+at 300 mV at tt. In a DC solution the ripple loop's pump nodes see only their pseudo-resistors, so
+their difference is left to the solver's current tolerance, and the undegenerated correction pair
+turns a fraction of a millivolt of it into nanoamperes at the loads. At x = 6 mV one nanoampere
+moves y by 7.5 mV. The sweep point at zero numerator had 0.64 mV between the pump nodes and put y
+69 mV below VCMY, between neighbours at -21 and +21 mV. The chord through that point also set the
+slopes ``y6_high_v_per_na`` and ``y6_low_v_per_na`` 55% and 46% high. The bench now ties the pump
+nodes together through 1 MOhm, which holds the ripple loop at rest in the DC solution, and gives the
+error as a share of the 0.269 V full scale in place of 0.4 V. At tt (``signoff sim
+benches/blocks/blocks.toml divider_dc``, schematic) both phases give 7.51 mV/nA and 0.71% at
+x = 6 mV and 0.156 mV/nA and 0.83% at 300 mV, and the ratio of the slopes is 48.2 against the 50 of
+the denominators.

@@ -32,7 +32,18 @@ proc worst_margin {loops} {
     return [measure::worst $margins min]
 }
 
+# device classes of the noise bench by ngspice device name, checked in order; a resistor is
+# known by its element letter, and the rest is "other"
+set noise_classes {
+    loads {*.xdivider.xml[pn].*}
+    quads {*.xsquarer.xg1.xq[ab][12].* *.xdivider.xg2.xq[ab][12].*}
+    correction {*.xdivider.xota.xmr[12].*}
+    input_pair {*.xdivider.xota.xm[12].*}
+    resistors {r*}
+}
+
 proc post {mode folder constants_file} {
+    global noise_classes
     set log [measure::read_file [file join $folder run.log]]
     switch -- $mode {
         law {
@@ -103,6 +114,26 @@ proc post {mode folder constants_file} {
                 error "supply current or voltage is not positive"
             }
             print supply_uw [expr {($total - $photo) * $supply * 1e6}]
+
+            # the specification's budget in uA; the averager is passive, so its share goes to bias
+            set budgets {bias 30 converter 40 squarer 50 divider 50}
+            set currents [measure::block_currents $log {bias bias converter tia squarer squarer divider divider} tia]
+            set sum 0.0
+            dict for {block amps} $currents {
+                set microamps [expr {$amps * 1e6}]
+                set budget [dict get $budgets $block]
+                set over [expr {$microamps - $budget}]
+                puts [format "%s: %.1f uA against a budget of %g uA, %.1f uA %s" $block $microamps $budget \
+                    [expr {abs($over)}] [expr {$over > 0 ? "over" : "under"}]]
+                print ${block}_amps_ua $microamps
+                print ${block}_budget_ua $budget
+                print ${block}_over_ua $over
+                set sum [expr {$sum + $microamps}]
+            }
+            set budget [tcl::mathop::+ {*}[dict values $budgets]]
+            print blocks_amps_ua $sum
+            print blocks_budget_ua $budget
+            print blocks_over_ua [expr {$sum - $budget}]
         }
         startup {
             set ramped [measure::value $log out_ramped]
@@ -127,6 +158,16 @@ proc post {mode folder constants_file} {
                 print white_pct_$phase $white
                 lappend totals $total
                 lappend whites $white
+
+                # white noise of each device class beside the signal
+                dict for {class figures} [measure::noise_classes [file join $folder summary_$phase.txt] $noise_classes] {
+                    set rms [dict get $figures white]
+                    puts [format "phase %s, %s: %d devices, %.4g mV white, %.4g mV with flicker, %.3g%% of the white power" \
+                        $phase $class [dict get $figures devices] [expr {$rms * 1e3}] [expr {[dict get $figures total] * 1e3}] \
+                        [expr {100.0 * ($rms / [dict get $noise white]) ** 2}]]
+                    print white_${class}_mv_$phase [expr {$rms * 1e3}]
+                    print white_${class}_pct_$phase [measure::noise_pct $rms $signal]
+                }
             }
             print noise_pct [measure::worst $totals max]
             print white_pct [measure::worst $whites max]
