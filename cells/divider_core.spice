@@ -7,11 +7,17 @@ XCHX VDD VSS CHOP XP XN xg2p xg2n chopper
 * g2, outputs crossed onto the loads so that it subtracts from g1
 XG2 VDD VSS xg2p xg2n qp VCMY LN LP IBG gilbert
 
-* loads: pfet sources on g2's own bias mirror carry 47.5 uA of the 56 uA that
-* g1 and g2 sink from each load, so they track the quad currents over the
-* corners and the resistors take only the rest
-XMLP LP IBG VDD VDD sky130_fd_pr__pfet_01v8 w=380 l=1 nf=38 ad=110.2 as=110.2 pd=760.58 ps=760.58
-XMLN LN IBG VDD VDD sky130_fd_pr__pfet_01v8 w=380 l=1 nf=38 ad=110.2 as=110.2 pd=760.58 ps=760.58
+* loads: pfet sources carry 47.5 uA of the 56 uA that g1 and g2 sink from each
+* load, and the resistors take only the rest; long devices at an overdrive near
+* 0.2 V give the least noise and mismatch current per microampere and a small drain
+XMLP LP lg VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=2 nf=8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+XMLN LN lg VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=2 nf=8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+
+* load bias, 2.5 uA from g2's bias mirror, so the loads track the quad currents
+XMLB lg lg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPLM nl IBG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNLD nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLS lg nl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLP VDD LP VSS sky130_fd_pr__res_high_po w=0.35 l=38
 XRLN VDD LN VSS sky130_fd_pr__res_high_po w=0.35 l=38
 

@@ -54,8 +54,11 @@ XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCS1 OUT sa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 XCS2 VSS sb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 XCHR VDD VSS CHOP sa sb ip in chopper
-XCI1 ip VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XCI2 in VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+* the pump and filter capacitors stand on nk, so the pump nodes rise with it at
+* power-up; on VSS they start at 0 V, the pseudo-resistors take milliseconds to
+* lift them, and the correction pair stays off meanwhile
+XCI1 ip nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCI2 in nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 * pseudo-resistors of a few hundred gigaohm hold the pump nodes at nk
 XPR1 pr1 ip ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -63,9 +66,31 @@ XPR2 pr1 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 p
 XPR3 pr2 in in in sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPR4 pr2 nk nk nk sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* low-pass ahead of the correction pair, 0.5 MOhm and 3.7 pF, well below CHOP
+* a clock step on a pump capacitor then reaches the pair as a small triangle
+* out of step with CHOP instead of a square wave that the demodulator rectifies
+XRFP1 ip rfp1 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP2 rfp1 rfp2 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP3 rfp2 rfp3 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP4 rfp3 rfp4 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP5 rfp4 rfp5 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP6 rfp5 rfp6 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP7 rfp6 rfp7 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFP8 rfp7 ipf VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN1 in rfn1 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN2 rfn1 rfn2 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN3 rfn2 rfn3 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN4 rfn3 rfn4 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN5 rfn4 rfn5 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN6 rfn5 rfn6 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN7 rfn6 rfn7 VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XRFN8 rfn7 inf VSS sky130_fd_pr__res_high_po w=0.35 l=57
+XCF1 ipf nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+XCF2 inf nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+
 * correction pair, undegenerated so that the pump nodes stay close together;
 * every CHOP edge swaps the sense caps between them and leaks their difference
 XMRT rt nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR1 INP ip rt VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR2 INN in rt VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR1 INP ipf rt VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR2 INN inf rt VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends miller_ota
