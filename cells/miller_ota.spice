@@ -88,6 +88,38 @@ XRFN8 rfn7 inf VSS sky130_fd_pr__res_high_po w=0.35 l=57
 XCF1 ipf nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 XCF2 inf nk sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
+* hold: while y sits outside its range the output stage saturates and o2
+* leaves its working level; the pump nodes are then tied to nk, so the
+* integrator holds zero instead of winding up on a one-sided triangle
+* current comparators on o2; each trips about 0.1 V from its working level
+* at every corner, where y has left its range and the output stage saturates
+XDH1 dh o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDH2 dh IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDL1 dl o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDL2 dl IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDI1 dhb dh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDI2 dhb dh VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* nand of dhb and dl; its pull-up is starved to about 30 nA into XCH, so the
+* hold asserts only after about 10 us out of range and a clipped triangle
+* peak does not trip it, while release is fast
+XHN1 hs dhb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN2 hold dl hs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHS hp IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP1 hold dhb hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP2 hold dl hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XHI1 holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHI2 holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHI3 holdd holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHI4 holdd holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* hold switches, small and alike on both pump nodes
+XSPN ip holdd nk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSPP ip holdb nk VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSNN in holdd nk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSNP in holdb nk VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * correction pair, undegenerated so that the pump nodes stay close together;
 * every CHOP edge swaps the sense caps between them and leaks their difference
 XMRT rt nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
