@@ -6,6 +6,7 @@ set chop_inv_n    {0.84 0.15 1}
 set chop_inv_p    {1.68 0.15 1}
 set chop_switch_n {1 0.15 1}
 set chop_switch_p {2 0.15 1}
+set chopper_pitch 1.7
 
 set g2_bias       {10 1 2}
 set g2_tail       {10 1 10}
@@ -16,7 +17,10 @@ set g2_x          {10 0.5 4}
 set g2_quad       {7 10 2}
 set g2_degen      {1 44 2}
 
-set load_p        {19 1 20}
+set load_p        {9.5 2 8}
+set load_ref      {3 2 1}
+set load_mirror   {10 1 1}
+set load_sink     {2 2 1}
 set load_r_l      38
 set divider_r_l   36
 set feedforward_c {16 16 1}
@@ -40,7 +44,8 @@ set ota_stage2_n  {4 0.5 2}
 set ota_null_r_l  20
 set ota_miller_c  {16 16 4}
 set ota_sense_c   {1.6 1.6 1}
-set ota_pump_c    {21.5 21.5 4 1}
+set ota_pump_c    {21.5 21.5}
+set ota_filter_r  {0.35 57 8}
 set ota_pseudo_r  {0.42 1 1}
 set ota_rr_tail   {8 2 1}
 set ota_rr_pair   {4 2 2}
@@ -51,13 +56,18 @@ set spine_pitch 1.6
 
 # the pump nodes integrate any charge that a CHOP edge couples into them unequally, and
 # their difference reaches the loads through the correction pair, so their tracks get a
-# spare track on each side and their spines keep other spines 4 um away
-set quiet_nets {o_ip o_in}
+# spare track on each side and a supply track between them and the rest of the channel,
+# and their spines keep other spines 4 um away
+set quiet_nets {o_ip o_in o_ipf o_inf}
 set quiet_clear 2.7
+set switch_clear 6.0
 set device_gap  0.6
 set well_gap    2.0
-set pump_columns 2
 set divider_x    56
+
+# the pump spines stand off the chopper rows, between them and the capacitor array
+set pump_offset 8.0
+set pump_corridor 18.0
 
 set out_dir build/layout
 file mkdir $out_dir/cells
@@ -126,27 +136,23 @@ proc extent {shapes} {
 
 # rows: each element is recorded with its pins, then placed once the channels are sized
 proc row {name body} {
-    global rows row cursor elements well_net last_tap tapped
+    global rows row cursor elements well_net last_tap untapped
     set row $name
     lappend rows $name
     set cursor 0
     set last_tap -100
-    set tapped [expr {$name ne "resistors"}]
+    set untapped 0
     set elements($row) {}
     set well_net ""
     uplevel 1 $body
-    if {$tapped && [lindex $elements($row) end 1] ne "tap"} {
+    if {$untapped} {
         tap
     }
 }
 
-# every diffusion lies within 15 um of a tap, so a device that would reach past 14 um gets one first
 proc record {name cell shapes down up} {
-    global row cursor elements well_net device_gap last_tap tapped
+    global row cursor elements well_net device_gap
     lassign [extent $shapes] x1 y1 x2 y2
-    if {$tapped && $cursor + $x2 - $x1 - $last_tap > 14.0 && [lindex $elements($row) end 1] ne "tap"} {
-        tap
-    }
     lappend elements($row) [list $name $cell $cursor [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
         [expr {-$x1}] [expr {-$y1}] $down $up $well_net]
     set cursor [expr {$cursor + $x2 - $x1 + $device_gap}]
@@ -155,6 +161,7 @@ proc record {name cell shapes down up} {
 # a mos device: nets of the source and drain strips from left to right, then each finger's gate;
 # one wider than 26 um is drawn as pieces of whole ABBA groups with taps between them
 proc fet {name model size strips gates} {
+    global row cursor elements last_tap untapped
     lassign $size w l nf
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
         guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100 full_metal 1]
@@ -175,6 +182,12 @@ proc fet {name model size strips gates} {
         }
         return
     }
+    # every diffusion lies within 15 um of a tap, so a device that would reach past 14 um gets one first
+    if {$cursor + $x2 - $x1 - $last_tap > 14.0 && [lindex $elements($row) end 1] ne "tap"} {
+        tap
+    }
+    set untapped 1
+
     set gate_rects [dict get $s polycont]
     set contacts {}
     set gate_pins {}
@@ -220,7 +233,8 @@ proc res {name w l top bottom} {
 
 # a tap: n tap to the well being drawn, or p tap to VSS outside wells
 proc tap {} {
-    global row cursor elements well_net device_gap last_tap
+    global row cursor elements well_net device_gap last_tap untapped
+    set untapped 0
     set net [expr {$well_net eq "" ? "VSS" : $well_net}]
     lappend elements($row) [list tap_$net tap $cursor 0.6 1.6 0 0 \
         [list [list $net 0.3 0.2]] {} $well_net]
@@ -290,9 +304,18 @@ proc unit {size} {
     return [list $w $l 1]
 }
 
-# one chopper's switches, mirrored about their middle; the pfets take the other clock phase
+# a chopper device in its column, the same for the nfet and the pfet
+proc chopper_fet {args} {
+    global cursor chopper_pitch
+    set start $cursor
+    fet {*}$args
+    skip_to [expr {$start + $chopper_pitch}]
+}
+
+# one chopper's switches, mirrored about their middle and between two taps, so that each
+# side sees the same neighbours; the pfets take the other clock phase
 proc chopper {side prefix ap an bp bn} {
-    global chop_inv_n chop_switch_n chop_inv_p chop_switch_p
+    global chop_inv_n chop_switch_n chop_inv_p chop_switch_p quiet_nets row cursor quiet_switches
     set inv [set chop_inv_[string tolower $side]]
     set switch [set chop_switch_[string tolower $side]]
     if {$side eq "N"} {
@@ -300,20 +323,29 @@ proc chopper {side prefix ap an bp bn} {
     } else {
         lassign [list pfet_01v8 VDD ${prefix}_chb ${prefix}_ch] model rail straight crossed
     }
-    fet ${prefix}_I1$side $model $inv [list $rail ${prefix}_chb] {CHOP}
-    fet ${prefix}_I2$side $model $inv [list ${prefix}_ch $rail] [list ${prefix}_chb]
-    fet ${prefix}_C1$side $model $switch [list $bn $ap] [list $crossed]
-    fet ${prefix}_S1$side $model $switch [list $ap $bp] [list $straight]
-    fet ${prefix}_S2$side $model $switch [list $bn $an] [list $straight]
-    fet ${prefix}_C2$side $model $switch [list $an $bp] [list $crossed]
+    chopper_fet ${prefix}_I1$side $model $inv [list $rail ${prefix}_chb] {CHOP}
+    chopper_fet ${prefix}_I2$side $model $inv [list ${prefix}_ch $rail] [list ${prefix}_chb]
+    tap
+    set first $cursor
+    chopper_fet ${prefix}_C1$side $model $switch [list $bn $ap] [list $crossed]
+    chopper_fet ${prefix}_S1$side $model $switch [list $ap $bp] [list $straight]
+    chopper_fet ${prefix}_S2$side $model $switch [list $bn $an] [list $straight]
+    chopper_fet ${prefix}_C2$side $model $switch [list $an $bp] [list $crossed]
+    if {$bp in $quiet_nets} {
+        lappend quiet_switches [list $row $first $cursor $prefix]
+    }
+    tap
 }
 
 snap internal
 load divider_core
 set rows {}
+set quiet_switches {}
 
-# chopper switches
+# chopper switches, each nfet under its pfet
 row chopper_n {
+    skip_to [expr {$well_gap / 2}]
+    tap
     chopper N chx XP XN xg2p xg2n
     chopper N chf o_f1 o_f2 o_c1 o_c2
     chopper N chm o_m1 o_m2 o_s1 o_s2
@@ -327,11 +359,21 @@ row chopper_p {
         chopper P chf o_f1 o_f2 o_c1 o_c2
         chopper P chm o_m1 o_m2 o_s1 o_s2
         chopper P chr o_sa o_sb o_ip o_in
-        tap
     }
 }
 
-# pmos in their own wells: g2's x pair (ABBA, dummies outside) and the pseudo-resistors
+# ripple-loop low-pass, the two chains side by side and mirrored, their ends at the top
+row filter {
+    lassign $ota_filter_r w l units
+    for {set i $units} {$i > 0} {incr i -1} {
+        res o_RFP$i $w $l [expr {$i == 1 ? "o_ip" : $i == $units ? "o_ipf" : "-"}] -
+    }
+    for {set i 1} {$i <= $units} {incr i} {
+        res o_RFN$i $w $l [expr {$i == 1 ? "o_in" : $i == $units ? "o_inf" : "-"}] -
+    }
+}
+
+# g2's x pair in its own wells (ABBA, dummies outside), the pseudo-resistors and the correction pair
 row wells {
     well g2_sa {
         tap
@@ -361,9 +403,11 @@ row wells {
         fet o_PR3 pfet_01v8 $ota_pseudo_r {o_in o_pr2} {o_in}
         tap
     }
+    fet o_MRT nfet_01v8 $ota_rr_tail {o_rt VSS} {o_nb}
+    fet o_MR nfet_01v8 [twice $ota_rr_pair] {*}[pair LN LP o_rt o_ipf o_inf [lindex $ota_rr_pair 2]]
 }
 
-# g2 quad, common centroid over two rows with dummies, then g2's sinks
+# g2 quad, common centroid over two rows with dummies
 row quad_a {
     fet g2_DQ1 nfet_01v8_lvt [unit $g2_quad] {VSS VSS} {VSS}
     fet g2_QA nfet_01v8_lvt $g2_quad {LN g2_fa LP} {qp VCMY}
@@ -376,8 +420,6 @@ row quad_b {
     fet g2_QB2 nfet_01v8_lvt $g2_quad {LN g2_fb LP} {VCMY qp}
     fet g2_QA2 nfet_01v8_lvt $g2_quad {LP g2_fa LN} {VCMY qp}
     fet g2_DQ4 nfet_01v8_lvt [unit $g2_quad] {VSS VSS} {VSS}
-    fet g2_NB nfet_01v8 $g2_sink_ref {g2_nb VSS} {g2_nb}
-    fet g2_NF nfet_01v8 [twice $g2_fold] {*}[pair g2_fa g2_fb VSS g2_nb g2_nb [lindex $g2_fold 2]]
 }
 
 # nmos: ota tail, input pair, cascodes, mirrors and output stage
@@ -392,21 +434,27 @@ row nmos {
     fet o_MC3 nfet_01v8 $ota_cas_n {*}[fingers o_o1 o_s1 o_nk [lindex $ota_cas_n 2]]
     fet o_MC4 nfet_01v8 $ota_cas_n {*}[fingers o_o2 o_s2 o_nk [lindex $ota_cas_n 2]]
     fet o_M34 nfet_01v8 [twice $ota_mirror] {*}[pair o_m1 o_m2 VSS o_o1 o_o1 [lindex $ota_mirror 2]]
-    fet o_MRT nfet_01v8 $ota_rr_tail {o_rt VSS} {o_nb}
-    fet o_MR nfet_01v8 [twice $ota_rr_pair] {*}[pair LN LP o_rt o_ip o_in [lindex $ota_rr_pair 2]]
     fet o_M6 nfet_01v8 $ota_stage2_n {*}[fingers yo VSS o_o2 [lindex $ota_stage2_n 2]]
 }
 
-# pmos on VDD: g2's mirrors and the loads, then the ota's sources and cascodes
+# pmos on VDD: g2's mirrors and the loads, the loads' reference between their two halves, then
+# the loads' and g2's sinks; the ota's sources and cascodes in the next row
 row pmos_g2 {
     well VDD {
         tap
         fet g2_PB pfet_01v8 $g2_bias {*}[fingers IBG VDD IBG [lindex $g2_bias 2]]
         fet g2_PT pfet_01v8 [twice $g2_tail] {*}[pair g2_sa g2_sb VDD IBG IBG [lindex $g2_tail 2]]
         fet g2_PN pfet_01v8 $g2_sink_bias {*}[fingers g2_nb VDD IBG [lindex $g2_sink_bias 2]]
-        fet ML pfet_01v8 [twice $load_p] {*}[pair LP LN VDD IBG IBG [lindex $load_p 2]]
+        fet PLM pfet_01v8 $load_mirror {nl VDD} {IBG}
+        fet ML_0 pfet_01v8 $load_p {*}[pair LP LN VDD lg lg [expr {[lindex $load_p 2] / 2}]]
+        fet MLB pfet_01v8 $load_ref {lg VDD} {lg}
+        fet ML_1 pfet_01v8 $load_p {*}[pair LN LP VDD lg lg [expr {[lindex $load_p 2] / 2}]]
         tap
     }
+    fet g2_NB nfet_01v8 $g2_sink_ref {g2_nb VSS} {g2_nb}
+    fet NLD nfet_01v8 $load_sink {nl VSS} {nl}
+    fet NLS nfet_01v8 [twice $load_sink] {*}[fingers lg VSS nl 2]
+    fet g2_NF nfet_01v8 [twice $g2_fold] {*}[pair g2_fa g2_fb VSS g2_nb g2_nb [lindex $g2_fold 2]]
 }
 
 row pmos_ota {
@@ -450,13 +498,18 @@ for {set i 1} {$i < [lindex $g2_degen 2]} {incr i} {
 }
 lappend links {RD1 RD2 bottom} {RD2 RD3 top} {RD3 RD4 bottom} {RD4 RD5 top} {RD5 RD6 bottom}
 lappend links {RD6 RD7 top} {RD7 RD8 bottom}
+for {set i 1} {$i < [lindex $ota_filter_r 2]} {incr i} {
+    foreach side {P N} {
+        lappend links [list o_RF$side$i o_RF$side[expr {$i + 1}] [expr {$i % 2 ? "bottom" : "top"}]]
+    }
+}
 
 # nets in the order in which their spines are set, each near the middle of its pins
 set spine_order {
-    o_ip o_in VDD VSS CHOP XP XN xg2p xg2n chx_ch chx_chb IBG g2_nb g2_sa g2_sb g2_fa g2_fb
-    qp VCMY LP LN IBO Y yo o_nb o_nk o_pk o_tail o_f1 o_f2 o_c1 o_c2 chf_ch chf_chb
+    o_ip o_in LP LN VDD VSS CHOP XP XN xg2p xg2n chx_ch chx_chb IBG g2_nb g2_sa g2_sb g2_fa g2_fb
+    qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_f1 o_f2 o_c1 o_c2 chf_ch chf_chb
     o_o1 o_o2 o_s1 o_s2 o_m1 o_m2 chm_ch chm_chb o_sa o_sb chr_ch chr_chb
-    o_rt o_pr1 o_pr2 o_z
+    o_ipf o_inf o_rt o_pr1 o_pr2 o_z
 }
 
 # place rows over channels sized by their tracks
@@ -480,6 +533,33 @@ proc pins_of {r side} {
     return $pins
 }
 
+# quiet nets lie next to the row that holds their pins, with a supply or nk track between
+# them and the rest of the channel
+proc channel_order {side nets} {
+    global quiet_nets
+    set quiet {}
+    set rest {}
+    foreach net $nets {
+        if {$net in $quiet_nets} {
+            lappend quiet $net
+        } else {
+            lappend rest $net
+        }
+    }
+    set shield {}
+    foreach net {VSS VDD o_nk} {
+        if {$net in $rest && [llength $quiet]} {
+            set shield $net
+            set rest [lsearch -all -inline -exact -not $rest $net]
+            break
+        }
+    }
+    if {$side eq "up"} {
+        return [concat $quiet $shield $rest]
+    }
+    return [concat $rest $shield $quiet]
+}
+
 proc stub {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
@@ -493,7 +573,7 @@ for {set k 0} {$k <= $rows_count} {incr k} {
     set upper [expr {$k < $rows_count ? [nets_of [pins_of [lindex $rows $k] down]] : {}}]
     set y [expr {$base + 0.8}]
     foreach side {up down} nets [list $lower $upper] {
-        foreach net $nets {
+        foreach net [channel_order $side $nets] {
             set gap [expr {$net in $quiet_nets ? $track_pitch : 0}]
             set y [expr {$y + $gap}]
             set track_y($k,$side,$net) $y
@@ -578,7 +658,7 @@ foreach l $links {
     lassign $l a b side
     lassign $pad($a,$side) xa y1 y2
     lassign $pad($b,$side) xb
-    rect metal1 [expr {$xa - 0.125}] $y1 [expr {$xb + 0.125}] $y2
+    rect metal1 [expr {min($xa, $xb) - 0.125}] $y1 [expr {max($xa, $xb) + 0.125}] $y2
 }
 
 # capacitors: top plate to m5, bottom plate to m4, each brought to its spine
@@ -634,59 +714,46 @@ foreach c $small_caps {
 }
 set taken [list [list [expr {$cap_x - 0.5}] [expr {$cap_right + 0.5}] $row_base(resistors) $cap_y]]
 
-# ripple-loop pump capacitors: one array of units right of the rows, rows ip in in ip repeated
-lassign $ota_pump_c unit_w unit_l units caps
+# ripple-loop capacitors: one array of 21.5 um units right of the lower rows, the positive side's
+# units on the left and the negative side's on the right, pump units in the lower four rows and
+# filter units in the upper four; each top plate goes to its spine on m5, the right units' bars
+# 6 um above the left units' so that they pass over them
+lassign $ota_pump_c unit_w unit_l
 lassign [cap_cell $unit_w $unit_l] unit_cell s
 lassign [extent [dict create metal3 [dict get $s metal3]]] ux1 uy1 ux2 uy2
-set array_rows [expr {2 * $caps * $units / $pump_columns}]
 set pitch_x [expr {$ux2 - $ux1 + 1.5}]
 set pitch_y [expr {$uy2 - $uy1 + 1.5}]
 lassign [center [lindex [dict get $s mimcapcontact] 0]] plate_x plate_y
-set y_ip 1.0
-set y_in 4.0
 set sheet_y 7.0
 set array_y [expr {$sheet_y + 2.5}]
-set array_top [expr {$array_y + $array_rows * $pitch_y}]
+set array_top [expr {$array_y + 8 * $pitch_y}]
 set array_left 0
 foreach r $rows {
     if {$row_base($r) < $array_top + 4.0} {
+        set gap [expr {$r in {chopper_n chopper_p} ? $pump_corridor : 8.0}]
         foreach e $elements($r) {
-            set array_left [expr {max($array_left, [lindex $e 2] + [lindex $e 3] + 8.0)}]
+            set array_left [expr {max($array_left, [lindex $e 2] + [lindex $e 3] + $gap)}]
         }
     }
 }
-set array_right [expr {$array_left + $pump_columns * $pitch_x - 1.5}]
+set array_right [expr {$array_left + 2 * $pitch_x - 1.5}]
 lappend taken [list [expr {$array_left - 1.0}] [expr {$array_right + 1.0}] [expr {$sheet_y - 1.0}] [expr {$array_top + 1.0}]]
-for {set r 0} {$r < $array_rows} {incr r} {
-    set net [expr {$r % 4 == 0 || $r % 4 == 3 ? "o_ip" : "o_in"}]
+for {set r 0} {$r < 8} {incr r} {
     set oy [expr {$array_y + $r * $pitch_y - $uy1}]
-    for {set c 0} {$c < $pump_columns} {incr c} {
+    foreach c {0 1} net [expr {$r < 4 ? {o_ip o_in} : {o_ipf o_inf}}] lift {0 6.0} {
         set ox [expr {$array_left + $c * $pitch_x - $ux1}]
         box values 0 0 0 0
         getcell $unit_cell child 0 0 parent [q $ox]um [q $oy]um
-        identify CI_${r}_$c
-        via 4 [expr {$ox + $plate_x}] [expr {$oy + $plate_y}]
-    }
-    set y [expr {$oy + $plate_y}]
-    set top_row($net) $y
-    if {$net eq "o_ip"} {
-        rect metal5 [expr {$array_left - 5.0}] [expr {$y - 0.8}] [expr {$ox + $plate_x + 0.8}] [expr {$y + 0.8}]
-    } else {
-        rect metal5 [expr {$array_left + $plate_x - $ux1 - 0.8}] [expr {$y - 0.8}] [expr {$array_right + 5.0}] [expr {$y + 0.8}]
+        identify C_${r}_$c
+        set x [expr {$ox + $plate_x}]
+        set y [expr {$oy + $plate_y + $lift}]
+        via 4 $x $y
+        lappend bars [list metal5 $net $x $y]
     }
 }
-rect metal3 [expr {$array_left - 0.5}] $sheet_y [expr {$array_right + 0.5}] [expr {$array_top - 1.0}]
-set x_ip [expr {$array_left - 4.2}]
-set x_in [expr {$array_right + 4.2}]
-rect metal5 [expr {$x_ip - 0.8}] [expr {$y_ip - 0.8}] [expr {$x_ip + 0.8}] [expr {$top_row(o_ip) + 0.8}]
-rect metal5 [expr {$x_in - 0.8}] [expr {$y_in - 0.8}] [expr {$x_in + 0.8}] [expr {$top_row(o_in) + 0.8}]
-foreach {x y net} [list $x_ip $y_ip o_ip $x_in $y_in o_in] {
-    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    via 4 $x $y
-    lappend bars [list metal4 $net $x $y]
-}
-via 3 [expr {$array_left + 1.0}] [expr {$sheet_y + 1.0}]
-lappend bars [list metal4 VSS [expr {$array_left + 1.0}] [expr {$sheet_y + 1.0}]]
+rect metal3 [expr {$array_left - 0.5}] $sheet_y [expr {$array_right + 0.5}] [expr {$array_top + 1.0}]
+via 3 [expr {$array_left + 1.0}] $array_top
+lappend bars [list metal4 o_nk [expr {$array_left + 1.0}] $array_top]
 
 # spines: one vertical metal3 line for each net that joins more than one track or a capacitor
 foreach key [array names track_x] {
@@ -696,6 +763,19 @@ foreach key [array names track_x] {
 foreach b $bars {
     dict lappend joins [lindex $b 1] bar
 }
+
+# a spine beside the pump chopper's switches couples into the nearer pump node alone, so only the
+# pump nets and that chopper's own clocks have spines within 6 um of those switches, and no clock
+# spine stands over them, less than 4 um to their left, or between them and the array
+set unclocked [lsearch -all -inline -not -regexp [dict keys $joins] {^CHOP$|_chb?$}]
+foreach group $quiet_switches {
+    lassign $group r x1 x2 prefix
+    set y1 [expr {$row_base($r) - 1.0}]
+    set y2 [expr {$row_top($r) + 1.0}]
+    lappend taken [list [expr {$x1 - $switch_clear}] [expr {$x2 + $switch_clear}] $y1 $y2 \
+        [concat $quiet_nets ${prefix}_ch ${prefix}_chb]]
+    lappend taken [list [expr {$x1 - $quiet_clear}] [expr {$array_left - 1.0}] $y1 $y2 $unclocked]
+}
 dict for {net list} $joins {
     if {[lsearch -exact $spine_order $net] < 0} {
         error "net $net has no place in the spine order"
@@ -703,7 +783,6 @@ dict for {net list} $joins {
 }
 set spine_limit [expr {$right + 3.0}]
 
-# the pump spines stand clear of the chopper rows, whose clock lines lie under any spine there
 set chopper_right 0
 foreach r {chopper_n chopper_p} {
     foreach e $elements($r) {
@@ -735,15 +814,15 @@ foreach net $spine_order {
     set y2 [expr {[lindex $ys end] + 1.0}]
     set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch) * $spine_pitch}]
     if {$net in $quiet_nets} {
-        set target [expr {round(($chopper_right + 4.0) / $spine_pitch) * $spine_pitch}]
+        set target [expr {round(($chopper_right + $pump_offset) / $spine_pitch) * $spine_pitch}]
     }
     for {set i 0} {$i < 400} {incr i} {
         set x [expr {$target + ($i % 2 ? 1 : -1) * (($i + 1) / 2) * $spine_pitch}]
         if {$x < 0 || $x > $spine_limit} continue
         set free 1
         foreach t $taken {
-            lassign $t tx1 tx2 ty1 ty2
-            if {$x + $spine_pitch - 0.25 > $tx1 && $x - $spine_pitch + 0.25 < $tx2 && $y1 < $ty2 && $ty1 < $y2} {
+            lassign $t tx1 tx2 ty1 ty2 allowed
+            if {$net ni $allowed && $x + $spine_pitch - 0.25 > $tx1 && $x - $spine_pitch + 0.25 < $tx2 && $y1 < $ty2 && $ty1 < $y2} {
                 set free 0
                 break
             }
@@ -790,7 +869,7 @@ foreach b $bars {
 
 # guard ring, the block's one substrate tie, on VSS
 set ring_x1 -4.0
-set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $x_in + 4.0)}]
+set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $array_right + 4.0)}]
 set ring_y1 -3.0
 set ring_y2 [expr {max($channels_top, $array_top, $cap_y) + 2.0}]
 lappend spine_y(VSS) [expr {$ring_y1 + 0.3}]
