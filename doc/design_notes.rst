@@ -467,8 +467,8 @@ net's imbalance C(clock, ip) - C(clock, in). The pump nets are given to ``script
 in pairs, so that the filtered nodes of a low-pass can be added beside ip and in. Only the
 extracted wiring capacitors are counted, because the switches' own overlap capacitance lies in the
 device models and each pump node has one nfet and one pfet gated by each phase. No row uses the
-bench, so ``signoff run`` skips it and ``make pump-coupling`` runs it. On the present layout it gives
-the figures below (extracted core). Every other clock net couples to neither pump node.
+bench, so ``signoff run`` skips it and ``make pump-coupling`` runs it. On the first layout it gave
+the figures below (extracted core). Every other clock net coupled to neither pump node.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +489,108 @@ the figures below (extracted core). Every other clock net couples to neither pum
 The four sensitivities are nearly equal in size, so the output follows the difference between
 the two phases' imbalances, 243 aF here. Weighted by the tt figures, these capacitors give about
 +24 mV at the output, which has the sign and size of the +16 mV that the extracted core read.
+
+Redraw of the divider core for the filtered ripple loop
+-------------------------------------------------------
+
+The schematic of f606a09 replaced the 380/1 loads on IBG with 76/2 loads on their own bias net lg,
+put a low-pass of eight 57 um res_high_po a side and 43x43 um MIM capacitors between the pump nodes
+and the correction pair, and moved the pump capacitors' bottom plates from VSS to nk. The layout
+script was redrawn to match.
+
+- Loads. Each load is drawn as eight 9.5 um fingers in two halves of ABBA, the second half
+  mirrored, so that LP and LN each have five drain strips. The reference XMLB stands between the
+  halves, XPLM beside G2's sink bias, and XNLD, XNLS and G2's sinks close the same row, which
+  leaves the quad rows to the quad and its dummies.
+- Filter. The two chains of eight stand side by side, mirrored, in a row of their own above the
+  chopper rows, with their ends at the top. The pseudo-resistors and the correction pair stand in
+  the row above, so the filtered nodes join the chain ends and the pair's gates across that one row.
+- Capacitors. One array of two columns of eight 21.5 um units right of the lower rows holds the
+  pump units in its lower four rows and the filter units in its upper four, the positive side on
+  the left. Each unit goes straight to its spine on metal5. The metal3 sheet is tied to nk at the
+  array's top, so nk's spine does not reach down to the chopper rows.
+- Clock symmetry. Each chopper's switches stand between two taps, with every nfet under its pfet.
+  In each channel the pump tracks lie next to the row that holds their pins, behind a VSS, VDD or
+  nk track. Only the pump nets and the ripple demodulator's own clocks have spines within 6 um of
+  its switches, and no clock spine stands over them, within 4 um to their left, or between them
+  and the array. The pump spines stand 8 um right of the chopper rows.
+
+Trial extractions showed that spines near the demodulator's switches set the imbalance. A ch spine
+that the placement had left over the last switch added about 100 aF to ip alone, and another
+chopper's chb spine 4 um left of the first switch 8 aF to in. The order of the pump tracks and of
+the two pump spines each moved the imbalance by about 10 aF, and the tap and stand-off between the
+inverters and the switches by much less.
+
+The figures below come from ``signoff run signoff/divider_core.toml -j 3`` on 1e25ead (extracted
+core), which ends SIGNOFF PASS with DRC and LVS clean and the planted quad fault failing LVS, and
+from ``signoff sim`` with ``--schematic`` for the schematic column. The block measures 54,258 um²,
+against 44,492 um² for the first layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core_pm at 2 uA (deg)
+     - core_pm at 100 uA (deg)
+     - core_pm at 100 uA, schematic (deg)
+     - core_bw (kHz)
+     - core_bw, schematic (kHz)
+   * - tt
+     - 107.2
+     - 74.1
+     - 81.5
+     - 83.5
+     - 84.8
+   * - ss_cold
+     - 107.0
+     - 79.1
+     - 81.7
+     - 63.5
+     - 69.7
+   * - ss_hot
+     - 114.9
+     - 86.2
+     - 91.3
+     - 56.4
+     - 56.3
+   * - ff_cold
+     - 104.6
+     - 63.1
+     - 74.6
+     - 149.1
+     - 148.7
+
+The new loads took the schematic's bandwidth at ss_hot from 67 to 56 kHz. The layout costs at most
+6 kHz more, at ss_cold. LP carries 71.0 fF and LN 80.3 fF of extracted capacitance (every capacitor
+touching the net), against about 130 fF each on the first layout, with 16.1 fF between them. Most
+of LN's surplus is to VSS (26.8 against 18.3 fF). The outer drain strips of the quad and of the
+correction pair are LN's and stand beside the dummies and taps. With the capacitors of LP and LN
+dropped from a scratch copy of the extracted netlist, core_pm at ff_cold and 100 uA rises from 63.1
+to 67.9 degrees, so the load nodes still take about 5 of the 11.5 degrees that the layout costs
+there.
+
+``signoff sim signoff/divider_core.toml pump_coupling --corner tt`` on the same netlist gives the
+figures below, now with the filtered nodes as a second pump pair. Every other clock net, and every
+clock net into ipf and inf, reads zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock net
+     - To ip (aF)
+     - To in (aF)
+     - Imbalance (aF)
+   * - xota_xchr_ch
+     - 70.2
+     - 75.1
+     - -4.9
+   * - xota_xchr_chb
+     - 67.6
+     - 68.5
+     - -0.9
+
+The imbalance fell from 204 to 4.9 aF. The whole circuit was not run with this extracted core, so
+row 5 on the drawn core stays open.
 
 Output noise at 10 uA and 100 mV
 --------------------------------
