@@ -49,6 +49,13 @@ set ota_filter_r  {0.35 57 8}
 set ota_pseudo_r  {0.42 1 1}
 set ota_rr_tail   {8 2 1}
 set ota_rr_pair   {4 2 2}
+set hold_probe_h  {4 0.5 1}
+set hold_probe_l  {0.42 1 1}
+set hold_pull_h   {0.42 4 1}
+set hold_pull_l   {4 2 1}
+set hold_starve   {0.42 8 1}
+set hold_gate     {0.42 0.5 1}
+set hold_c        {16 16 1}
 
 # pitches
 set track_pitch 0.8
@@ -491,6 +498,36 @@ row resistors {
     res RY {*}$output_r yo Y
 }
 
+# pump hold: o2 comparators, the starved nand and the switches to nk, nfets then pfets
+row hold_n {
+    fet o_DH1 nfet_01v8 $hold_probe_h {o_dh VSS} {o_o2}
+    fet o_DL1 nfet_01v8 $hold_probe_l {o_dl VSS} {o_o2}
+    fet o_DI1 nfet_01v8 $hold_gate {o_dhb VSS} {o_dh}
+    fet o_HN1 nfet_01v8 $hold_gate {o_hs VSS} {o_dhb}
+    fet o_HN2 nfet_01v8 $hold_gate {o_hold o_hs} {o_dl}
+    fet o_HI1 nfet_01v8 $hold_gate {o_holdb VSS} {o_hold}
+    fet o_HI3 nfet_01v8 $hold_gate {o_holdd VSS} {o_holdb}
+    fet o_SPN nfet_01v8 $hold_gate {o_ip o_nk} {o_holdd}
+    fet o_SNN nfet_01v8 $hold_gate {o_in o_nk} {o_holdd}
+}
+
+row hold_p {
+    well VDD {
+        tap
+        fet o_DH2 pfet_01v8 $hold_pull_h {o_dh VDD} {IBO}
+        fet o_DL2 pfet_01v8 $hold_pull_l {o_dl VDD} {IBO}
+        fet o_DI2 pfet_01v8 $hold_gate {o_dhb VDD} {o_dh}
+        fet o_HS pfet_01v8 $hold_starve {o_hp VDD} {IBO}
+        fet o_HP1 pfet_01v8 $hold_gate {o_hold o_hp} {o_dhb}
+        fet o_HP2 pfet_01v8 $hold_gate {o_hold o_hp} {o_dl}
+        fet o_HI2 pfet_01v8 $hold_gate {o_holdb VDD} {o_hold}
+        fet o_HI4 pfet_01v8 $hold_gate {o_holdd VDD} {o_holdb}
+        fet o_SPP pfet_01v8 $hold_gate {o_ip o_nk} {o_holdb}
+        fet o_SNP pfet_01v8 $hold_gate {o_in o_nk} {o_holdb}
+        tap
+    }
+}
+
 # resistor ends joined in chains
 set links {}
 for {set i 1} {$i < [lindex $g2_degen 2]} {incr i} {
@@ -510,6 +547,7 @@ set spine_order {
     qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_f1 o_f2 o_c1 o_c2 chf_ch chf_chb
     o_o1 o_o2 o_s1 o_s2 o_m1 o_m2 chm_ch chm_chb o_sa o_sb chr_ch chr_chb
     o_ipf o_inf o_rt o_pr1 o_pr2 o_z
+    o_dh o_dl o_dhb o_hs o_hp o_hold o_holdb o_holdd
 }
 
 # place rows over channels sized by their tracks
@@ -680,7 +718,8 @@ set small_caps [list \
     [list CS1 $ota_sense_c yo o_sa] \
     [list CS2 $ota_sense_c VSS o_sb] \
     [list CC $ota_miller_c o_z yo] \
-    [list CD $feedforward_c Y qp]]
+    [list CD $feedforward_c Y qp] \
+    [list CH $hold_c o_hold VSS]]
 set cap_x 0
 foreach e $elements(resistors) {
     set cap_x [expr {max($cap_x, [lindex $e 2] + [lindex $e 3] + 4.0)}]
