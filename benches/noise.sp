@@ -8,8 +8,8 @@ output noise at Idc = 10 uA and vs = 100 mV, estimated from .noise with the chop
 
 * with CHOP held, the ripple loop's correction pair feeds y back onto the loads below about
 * 50 kHz, which the running chopper does not do, so its pump nodes are held for the small signal
-Cholp xdut.xdivider.xota_ip 0 1
-Choln xdut.xdivider.xota_in 0 1
+Cholp xdut.xdivider.xota.ip 0 1
+Choln xdut.xdivider.xota.in 0 1
 
 * ngspice refuses .noise under KLU, so the deck asks for Sparse whatever the build's default
 .options sparse

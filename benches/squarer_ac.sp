@@ -9,8 +9,8 @@ Chold xdut.xdivider.qp 0 1
 
 * the ripple loop's pump nodes are held the same way, because with CHOP held its
 * correction pair feeds y back onto the loads and takes the gain down below 50 kHz
-Cholp xdut.xdivider.xota_ip 0 1
-Choln xdut.xdivider.xota_in 0 1
+Cholp xdut.xdivider.xota.ip 0 1
+Choln xdut.xdivider.xota.in 0 1
 
 .control
 set num_threads=1

@@ -782,3 +782,95 @@ error as a share of the 0.269 V full scale in place of 0.4 V. At tt (``signoff s
 benches/blocks/blocks.toml divider_dc``, schematic) both phases give 7.51 mV/nA and 0.71% at
 x = 6 mV and 0.156 mV/nA and 0.83% at 300 mV, and the ratio of the slopes is 48.2 against the 50 of
 the denominators.
+
+Low-pass ahead of the ripple loop's correction pair
+---------------------------------------------------
+
+The correction pair now takes the pump difference through a low-pass of 0.5 MOhm (eight 57 um
+res_high_po segments a side) and 3.7 pF, a pole near 86 kHz against the 450 kHz CHOP. A clock
+step on a pump capacitor then reaches the pair as a small triangle out of step with CHOP, which
+the demodulator averages out, in place of a square wave that it rectifies. The ``clock_coupling``
+block bench (schematic, no mismatch) gives at most 5.5 mV at the output per fF from either
+demodulator phase into either pump node at tt and 3.0 mV per fF at ss_hot, against 98.9 and
+86.5 mV before. The pump and filter capacitors stand on nk (below), and their wiring is drawn
+mirrored, so that the extracted imbalance of each clock phase into ip and in is 4.9 aF at most
+(``pump_coupling``, extracted core).
+
+Pump common mode at power-up, and the pump hold
+-----------------------------------------------
+
+The start-up failures with mismatch were traced on the startup bench with the offset row's seeds
+at tt (schematic). With the pump capacitors on VSS, the pump nodes start at 0 V when the supply
+ramps, and the pseudo-resistors need milliseconds to lift them toward nk. The correction pair stays
+cut off meanwhile, so the static error at the loads is not corrected, y carries a 0.27 V triangle,
+and the pump drifts away from its working point (sample 3 reached -54 mV after 400 us, against
+-0.2 mV when started from its operating point). This is the second stable state of the design
+review (DR31). The same run with the pump and filter capacitors on nk starts with the pump nodes
+at nk and settles to the operating-point result.
+
+The operating point of the pump nodes was ill-defined as well. Their only DC path is the
+pseudo-resistors, whose currents lie near ngspice's absolute tolerance, so the operating point
+that a run starts from depended on the convergence path. The OTA now holds the pump nodes at nk
+while its output stage saturates: two current comparators on the second stage's gate o2 trip
+about 0.1 V below and above its working level at every corner (a standalone sweep over tt,
+ss at 0 and 85 C and ff at 0 and 85 C gave 114 to 162 mV and 77 to 116 mV), and a NAND whose
+pull-up is starved to about 30 nA into 0.5 pF asserts the hold only after about 10 us out of
+range, while its release is fast. At the operating point y sits at a rail, so the hold ties the
+pump nodes to nk and the operating point is defined. In the ramped start-up the hold asserts
+while y is railed in the dark and releases when light brings y back. A first version of the
+comparators used a 0.42 um replica for the upper threshold, whose higher threshold voltage put
+the trip point at the working level of o2, and one sample in thirty at tt cycled in and out of the
+hold with a 0.36 V triangle on y. The replica is now one finger of the output device itself.
+
+The design review also asks for the pump difference to be clamped to what three sigma of the
+load mismatch needs. Over 30 samples at ss_hot and ff_cold the correction current reaches
+0.94 uA (sigma 0.28 and 0.34 uA), against a correction tail of 5 to 9 uA. A first attempt cut the
+correction tail to about 2 uA, which took row 5 at ss_hot from 5.2% to 10.2% of full scale
+(``offset``, schematic), because the smaller tail also lowers the ripple loop's gain. The tail is
+kept, so the correction range stays at about five times the three-sigma need, and the clamp
+stands in ``signoff/pending``. The hold keeps the pump from winding up while y is out of range,
+which was the case that the clamp was meant to bound.
+
+Both start-up benches compared windows in which y had not yet settled. y starts at a rail in the
+operating point and takes up to 150 us to settle from it at ss_hot, so the ramped run is now
+averaged from 280 to 300 us and the operating-point run from 180 to 200 us. The startup bench
+then gives at most 0.011 dB over the corners on the schematic, and the start-up row over 30
+mismatch samples (``startup_samples``, 50 ns steps) at most 0.17 dB at tt and 0.09 dB on the ten
+samples run at each other corner.
+
+Strong-inversion loads
+----------------------
+
+The divider's load sources are pfets of 76/2 um in eight 9.5 um fingers, biased from their own
+diode (3/2 um) that takes 2.5 uA from G2's bias mirror through an nfet mirror. They run at an
+overdrive near 0.16 V with 0.42 V across them at tt (about 44 uA each), which leaves them
+saturated at 1.62 V. Their drain area is a fifth of the 380/1 devices', and the extracted load
+nodes carry 71 and 80 fF against about 130 fF before. Row 4 rose from 9.3 to 13.6 MHz at tt on the
+schematic.
+
+The white noise class figures of the noise bench moved with the redesign (``signoff sim`` noise at
+tt, schematic): the loads give 0.82 mV and the quads 1.03 mV, and the resistors 1.48 mV, most of it
+the 0.5 MOhm low-pass resistors in front of the correction pair. With CHOP held, their noise
+reaches the loads straight through the correction pair. With CHOP running it enters ahead of the
+demodulator, which moves it to 450 kHz, where the low-pass has already taken it down, so the held
+estimate overstates this class more than the others.
+
+Supply current per block
+------------------------
+
+The power bench prints each block's current against the specification's budget. The divider core
+is over its 50 uA because G1's and G2's quad currents (about 56 uA at each load) flow from VDD
+through the divider's loads, so G1's standing current counts in divider_core, and because the
+tails were raised to give the signal current I_FS of at least 25 nA at ss_hot that row 5 needs.
+The squarer and the bias stay under their budgets.
+
+Whole circuit on the redrawn core
+---------------------------------
+
+A ``signoff run`` of the estimator with divider_core's layout key, stopped before its last benches,
+read row 5 at 30.6% of full scale at tt, 22.8% at ss_cold, 36.4% at ss_hot and 34.4% at ff_cold
+(signed mean 8 to 13%, sigma 5 to 8%), and law_idc at 2.53 dB at ff_cold, while the start-up bench
+gave at most 0.07 dB and squarer_ac 9.23 MHz at ss_hot. The clock imbalance into the pump nodes is
+4.9 aF at most in that layout, which the clock_coupling figures turn into well under 0.1 mV, so the
+offset comes from another part of the drawn core and has not been found yet. The estimator's rows
+therefore still run on the schematic, and the item stands in ``signoff/pending``.

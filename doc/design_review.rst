@@ -4,7 +4,7 @@ Design review
 The faults below were found in the plan, DR1 to DR11 in a first reading against the
 specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
 the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
-with the model and the datasheet's curves. Every fault was
+with the model and the datasheet's curves, and DR30 to DR35 after the divider core was drawn. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -215,3 +215,49 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - model_law compares the fitted model with the whole circuit on the ten row-1 points at tt.
      - model_law; the planted fault ``tests/faults/converter_reference.patch`` (the converter wired
        to VCMY in place of VREFT) fails it
+   * - DR30
+     - With the first drawn core in the whole circuit, unequal CHOP coupling into the ripple
+       loop's pump nodes read 6.5 to 36.5% of full scale at zero mismatch; on the schematic 1 fF
+       from CHOP into ip moved the output by 98.6 mV, because the pump nodes drove the
+       correction pair directly.
+     - blocks rows 1 and 5 on the drawn core
+     - A 0.5 MOhm and 3.7 pF low-pass between the pump nodes and the correction pair, and pump
+       wiring drawn mirrored (4.9 aF of imbalance at most).
+     - ``clock_coupling`` (at most 5.5 mV per fF at tt and 3.0 at ss_hot, schematic);
+       ``pump_coupling`` (extracted); the rows on the extracted core still miss row 5, listed in
+       ``signoff/pending``
+   * - DR31
+     - Started with mismatch, a sample settled 2.9 dB away from its operating-point start. The pump
+       capacitors stood on VSS, so after the supply ramp the pump nodes sat near 0 V, the
+       correction pair was cut off and the pump drifted.
+     - blocks the function in use
+     - Pump and filter capacitors on nk, and the pump nodes held at nk while the OTA's output
+       stage saturates. The clamp of the pump difference was tried and cost row 5 (listed in
+       ``signoff/pending``).
+     - ``startup_samples`` (30 samples at every corner, each within 1 dB of its own
+       operating-point start); startup
+   * - DR32
+     - The 380/1 weak-inversion loads added about 0.25 pF to each load node, which cost row 4 and
+       the fast crossing once drawn.
+     - costs rows 2 and 4
+     - 76/2 loads in strong inversion on their own bias diode; the drawn load nodes carry 71 and
+       80 fF.
+     - squarer_ac and divider_loop on the extracted core; ``make crossing-divider``
+   * - DR33
+     - The white output noise at 10 uA and 100 mV was 62 to 109% of the output, most of it from the
+       weak-inversion loads.
+     - costs the estimate's usefulness at low SNR
+     - Strong-inversion loads, and each device class's share printed by the noise bench.
+     - ``make noise``; still listed in ``signoff/pending`` (noise_share)
+   * - DR34
+     - The supply current was 242 uA at tt, 162 uA of it in the divider core, against a budget of
+       about 170 uA.
+     - costs the eight-sector budget
+     - The power bench prints each block's current against its budget, and the design notes give
+       the reason for the divider's overrun.
+     - power
+   * - DR35
+     - The row-1 error is shown for the whole circuit only, with no share per block.
+     - a missing deliverable
+     - Not built yet.
+     - listed in ``signoff/pending`` (error_budget)
