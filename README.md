@@ -67,17 +67,22 @@ and is within 3.1 dB of it with that shift, 5.5 dB without. The best-of-eight re
 wrong sector at 9.5% of its sample times, all within 34 us of a change of the best sector
 (`make records`, model).
 
-The offset rows run a chopped transient of 200 us for each sample, and signoff notes that their
-operating points converged only through ngspice's transient fallback. The ripple loop's pump nodes
-are held by pseudo-resistors, so the operating point is only a starting state for the transient.
+The offset rows run a chopped transient of 200 us for each sample. While the OTA's output stage
+saturates, as it does in the operating point, where y sits at a rail, the ripple loop's pump nodes
+are held at nk, so the operating point that each transient starts from is defined. The pump and
+filter capacitors stand on nk, and the correction pair takes the pump difference through a
+0.5 MOhm and 3.7 pF low-pass, which brings the output's sensitivity to clock charge on a pump node
+to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the project's own,
+`startup_samples`, runs the start-up bench on 30 mismatch samples at every corner.
 
-The whole circuit with the extracted divider core misses rows that the schematic meets. In a
-`signoff run` with divider_core's layout key, row 5 read 6 to 95% of full scale over the corners,
-startup up to 2.9 dB and law_vs 3.2 dB at tt, because the ripple loop's pump nodes couple unequally
-to the two CHOP phases (design notes, "Offset of the extracted core from CHOP coupling into the
-pump nodes"). At the fast crossing of transistors and passives the extracted divider loop has
-47.4 degrees at 100 uA. Both stand in `signoff/pending` with every other open item, and CI prints
-that list.
+The table above predates the redesign of the divider core (strong-inversion loads, the ripple
+loop's low-pass and pump hold). The schematic rows were run again with `signoff sim` at every
+corner during the redesign and the CI run of this revision prints them all, but the table is not
+yet regenerated from it. The redrawn core passes DRC and LVS and its own configuration ends
+`SIGNOFF PASS`. The whole circuit with the redrawn extracted core still misses row 5 (23 to 36% of
+full scale) and law_idc at ff_cold (2.53 dB), so the estimator's rows run on the schematic of
+divider_core. That item, the fast crossing of the divider loop and every other open item stand in
+`signoff/pending`, which CI prints.
 
 The supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent, against
 the specification's budget of about 170 uA. The power bench prints each block's current beside its
@@ -92,8 +97,10 @@ signoff/snr_estimator.toml power --corner tt`, schematic):
 | divider_core | 161.7 uA | 50 uA |
 
 G1's quad current flows from VDD through the divider's loads, so it counts in divider_core, and the
-squarer and the divider together draw 186 uA against their 100 uA. The drawn divider core measures
-44,492 um².
+squarer and the divider together draw 186 uA against their 100 uA. These block figures are from
+the first divider core; with the strong-inversion loads the whole circuit takes 442 uW at tt
+(power, schematic). The redrawn divider core measures 60,921 um² (`signoff run
+signoff/divider_core.toml`).
 
 ![law over the ambient current](doc/plots/law_idc.png)
 
