@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff/snr_estimator
 CORE_RUN ?= build/signoff/divider_core
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling datasheet-table \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling chopped-coupling signoff-extracted datasheet-table \
 	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
 	records record-ramp record-sectors
 
@@ -89,9 +89,19 @@ sweep-tia-offset:
 sweep-clock-coupling:
 	tclsh scripts/sweep.tcl clock_coupling $(BLOCKS) clock_coupling --corner tt,ss_hot -j 2
 
+# the estimator on the drawn divider core: the configuration with divider_core's layout key, run
+# whole outside CI, whose budget it exceeds (design notes, "Whole circuit on the redrawn core")
+signoff-extracted: layout model
+	tclsh scripts/extracted_config.tcl
+	signoff run build/extracted/snr_estimator_extracted.toml
+
 # the extracted core's clock-to-pump capacitances; no row uses the bench, so signoff run skips it
 pump-coupling: layout
 	tclsh scripts/sweep.tcl pump_coupling signoff/divider_core.toml pump_coupling --corner tt -j 2
+
+# the same for the chopped pairs around the four choppers
+chopped-coupling: layout
+	tclsh scripts/sweep.tcl chopped_coupling signoff/divider_core.toml chopped_coupling --corner tt -j 2
 
 noise:
 	tclsh scripts/sweep.tcl noise signoff/snr_estimator.toml noise --corner $(CORNERS)

@@ -708,6 +708,33 @@ The held operating points converge by gmin stepping. A scratch transient from ea
 other held phase ended, after 200 us, within 2.4% (CHOP high) and 0.1% (CHOP low) of that phase's
 own operating point, so they are states the circuit holds.
 
+Floor of the output noise at 10 us
+----------------------------------
+
+The white output noise is the current noise of the devices that stand at the load nodes LP and LN,
+against the signal current there. At Idc = 10 uA and vs = 100 mV the held signal is 2.15 mV at the
+output for a signal current of about 1 nA between the load nodes (design review, DR10), and each
+load node carries about 56 uA of quad current, which its load source supplies. A device carrying a
+current I at an overdrive V_ov in strong inversion gives a drain current noise of
+4kT·gamma·g_m = 2qI·(4·gamma·U_T/V_ov), a third of the shot noise 2qI at V_ov = 0.2 V and gamma = 2/3,
+and one in weak inversion gives the full 2qI. The averager's single pole at tau = 10 us passes a
+noise bandwidth of 1/(4·tau) = 25 kHz.
+
+* The quads must carry the standing current that the signal current is a small share of. Their
+  56 uA at each node, at the third of shot noise, give sqrt(2 · 0.35 · 2q · 56 uA · 25 kHz) = 0.56
+  nA between the nodes, about half of the 1 nA of signal. The noise bench's quad class reads
+  1.03 mV of 2.15 mV at tt (48%), in line with it.
+* The load sources that supply the same current add as much again at the same overdrive, or less
+  only at a larger overdrive, which the headroom at 1.62 V does not leave: 0.82 mV (38%) at tt.
+* Together, 61% at 10 us is the floor of this arrangement with ideal resistors and correction pair,
+  however the loads are sized, since both terms scale with the standing current over the signal
+  current squared, and raising the Gilbert tails raises both alike.
+
+The share falls with the root of the averaging time: the 40 us setting of the modes halves it to
+about 31%. Reaching 20% at 10 us needs about three times the signal current at the same standing current
+(61/20), which the quads' range at full scale limits (design review, DR1 and DR23), the same signal
+at a ninth of the standing current, or an averaging time near 93 us. The figure stays in ``signoff/pending`` as noise_share with this floor.
+
 Noise analysis with KLU, and the poly resistors' noise
 ------------------------------------------------------
 
@@ -869,8 +896,91 @@ Whole circuit on the redrawn core
 
 A ``signoff run`` of the estimator with divider_core's layout key, stopped before its last benches,
 read row 5 at 30.6% of full scale at tt, 22.8% at ss_cold, 36.4% at ss_hot and 34.4% at ff_cold
-(signed mean 8 to 13%, sigma 5 to 8%), and law_idc at 2.53 dB at ff_cold, while the start-up bench
-gave at most 0.07 dB and squarer_ac 9.23 MHz at ss_hot. The clock imbalance into the pump nodes is
-4.9 aF at most in that layout, which the clock_coupling figures turn into well under 0.1 mV, so the
-offset comes from another part of the drawn core and has not been found yet. The estimator's rows
-therefore still run on the schematic, and the item stands in ``signoff/pending``.
+(signed mean 8 to 13%, sigma 5 to 8%), and law_idc at 2.53 dB at ff_cold. The clock imbalance into
+the pump nodes was 4.9 aF at most, so the cause lay elsewhere in the drawn core.
+
+The offset bench without mismatch (``signoff sim signoff/snr_estimator.toml offset --corner tt
+--samples 0``) read 9.06% of full scale on the extracted core, with a 450 kHz triangle on y from
+-0.128 to +0.176 V about VCMY, against 0.036% and 0.7 mV on the schematic. Scratch runs on copies
+of the extracted netlist found the cause by taking out groups of its capacitors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors kept in the extracted core
+     - Output
+     - y about VCMY
+   * - none
+     - -0.03% (-0.08 mV)
+     - within 0.7 mV
+   * - to VSS and VDD only
+     - 0.02%
+     - within 3.7 mV
+   * - all but those between a clock net and a signal net (91 of 911)
+     - 0.004%
+     - within 1.2 mV
+   * - all
+     - 9.06%
+     - -0.128 to +0.176 V
+
+The clock nets are CHOP and the eight phases ``chX_ch`` and ``chX_chb`` of the four choppers. Their
+spines stood on the 1.6 um pitch beside the spines of chopped nodes over 50 um and more: xchf_ch
+beside o_m1 (2.65 fF), xchm_ch beside o_s1 (3.15 fF), xchx_chb beside the ripple sense node o_sa
+(2.5 fF), CHOP beside o_f1 and o_s2 (1.9 fF each), and the chopped tracks crossed one phase of a
+chopper's clocks and not the other. A switch's own overlap capacitance takes equal charge from
+both phases, because each node meets an nfet on one phase and a pfet on the other, but a wire
+beside one phase does not, and the demodulators turn the difference into a steady current. On the
+schematic, 1 fF from xchf's ch to o_m1 moved the output by +3.2 mV (1.2% of full scale), 1 fF from
+xchm's chb to o_m1 by -2.4 mV, and 1 fF from CHOP to o_sa left a +-18 mV triangle on y, since the
+ripple loop then nulls the sensed charge and not the triangle.
+
+The script now keeps them apart (``layout/divider_core.tcl``):
+
+* each chopper leaves 3.2 um beside its inverters for the spines of its own two phases, and no
+  clock spine stands over its switches;
+* the chopped pairs (XP and XN, xg2p and xg2n, o_f1 and o_f2, o_c1 and o_c2, o_s1 and o_s2, o_m1 and
+  o_m2, o_sa and o_sb) take their spines first, side by side, right of the choppers, where each of
+  their tracks crosses both phases of every chopper it passes;
+* in each channel the clock tracks lie farthest from the row, with a supply track between them and
+  the signal tracks;
+* clock and signal spines stand at least three pitches apart, and the pump corridor is 40 um wide
+  to hold the chopped spines.
+
+On the redrawn core the same bench reads 0.046% (0.12 mV) with y within 1.6 mV of VCMY. The net
+clock charge into each chopped node is at most 0.12 fF times the clock swing, and the new block
+figure ``chopped_coupling`` (``make chopped-coupling``, extracted) prints each clock net's
+capacitance to each chopped node and the difference within each pair, at most 65 aF. The pump
+nodes' figure ``pump_coupling`` reads 8.0 aF at most. The core grew from 60,921 to 66,964 um², and
+its own rows hold on its extracted netlist (``signoff run signoff/divider_core.toml``: core_pm
+62.3 deg at ff_cold and 100 uA, core_bw 57.5 kHz at ss_hot).
+
+The load-bias sink XNLS is drawn as two 2 um fingers where the schematic has one 4 um device. The
+narrow fingers move the load bias lg by 8 mV, and since the load nodes' common mode is set by the
+balance of the load sources against the quad currents, with only the 0.35/38 um load resistors to
+take the rest, it fell from 1.570 to 1.470 V at tt (operating points of both netlists). The schematic with two 2 um fingers gave 1.461 V and the same zero-mismatch output
+(0.25 mV), so the common mode is not what moved row 5.
+
+The whole estimator on the redrawn core runs with ``make signoff-extracted``, which writes the
+estimator's configuration with divider_core's layout key and ports
+(``scripts/extracted_config.tcl``, into ``build/extracted/``) and runs it whole. Its figures are in
+the README. Every locked row is met there at every corner; the project's rows ``offset_duty49`` and
+``offset_duty51`` are not: 9.78 and 9.23% of full scale at tt, three sigma of 30 samples, against 6
+(the schematic's offset_duty49 reads 5.29% in ``signoff sim`` at tt). Row 5 at 50% duty is met, so the miss is the duty
+sensitivity of the mismatch offset, which the drawn core raises: the output moves by up to 22 mV
+per 1% of duty on a sample, with opposite signs at 49 and 51%. Attempt 1 on the extracted core: the
+ripple loop's sense capacitors at 3.2 by 3.2 um in place of 1.6 by 1.6, four times the sense
+charge against the 18 to 25 fF of wiring on each sense net. On one schematic sample the output
+moved 4.6 mV per 1% of duty with the old capacitors and 2.6 mV with the new ones, with the same
+pump difference at 49, 50 and 51%. offset_duty49 read 5.42% on the drawn core (``signoff sim`` of the row at tt,
+30 samples), but with CHOP held the stronger ripple loop closed around the OTA took the divider
+loop's gain at 2 uA below unity in ``divider_loop``, on the schematic as well, so the change was not
+kept. The item stands in ``signoff/pending``.
+
+That run takes about 300 CPU-minutes, against the 180 that CI has for everything. The extracted
+core has 235 MOS devices where the schematic has 116 (the drawn fingers are devices of their own)
+and 911 wiring capacitors; a scratch run of the offset deck took 28.8 s on it, 17.0 s with its
+capacitors taken out and 11.0 s on the schematic. The start-up row alone, 120 samples of two
+transients, takes about 146 CPU-minutes on the drawn core. So the configuration that CI runs keeps
+divider_core's schematic, and the drawn core is judged on its own in ``signoff/divider_core.toml``
+and in the whole circuit by ``make signoff-extracted``; both are listed in ``signoff/pending``
+(extracted_core_rows).

@@ -4,7 +4,7 @@ Design review
 The faults below were found in the plan, DR1 to DR11 in a first reading against the
 specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
 the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
-with the model and the datasheet's curves, and DR30 to DR35 after the divider core was drawn. Every fault was
+with the model and the datasheet's curves, and DR30 to DR36 after the divider core was drawn. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -224,8 +224,9 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - A 0.5 MOhm and 3.7 pF low-pass between the pump nodes and the correction pair, and pump
        wiring drawn mirrored (4.9 aF of imbalance at most).
      - ``clock_coupling`` (at most 5.5 mV per fF at tt and 3.0 at ss_hot, schematic);
-       ``pump_coupling`` (extracted); the rows on the extracted core still miss row 5, listed in
-       ``signoff/pending``
+       ``pump_coupling`` (extracted, 8.0 aF at most on the redrawn core); row 5 on the extracted
+       core in ``make signoff-extracted``, which CI does not run (``signoff/pending``,
+       extracted_core_rows)
    * - DR31
      - Started with mismatch, a sample settled 2.9 dB away from its operating-point start. The pump
        capacitors stood on VSS, so after the supply ramp the pump nodes sat near 0 V, the
@@ -242,7 +243,9 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - costs rows 2 and 4
      - 76/2 loads in strong inversion on their own bias diode; the drawn load nodes carry 71 and
        80 fF.
-     - squarer_ac and divider_loop on the extracted core; ``make crossing-divider``
+     - squarer_ac and divider_loop on the extracted core (``make signoff-extracted``); the fast
+       crossing reads 49.9 deg against 50 on the redrawn core (``signoff/pending``,
+       crossing_divider_pm)
    * - DR33
      - The white output noise at 10 uA and 100 mV was 62 to 109% of the output, most of it from the
        weak-inversion loads.
@@ -261,3 +264,16 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - a missing deliverable
      - Not built yet.
      - listed in ``signoff/pending`` (error_budget)
+   * - DR36
+     - With the redrawn core in the whole circuit, row 5 read 22.8 to 36.4% of full scale, and the
+       offset bench without mismatch 9.06% at tt with a 0.3 V triangle on y. The layout script set
+       clock spines on the pitch beside the spines of chopped nodes (2.5 to 3.2 fF over 50 um and
+       more), and the chopped tracks crossed one clock phase of their own chopper and not the
+       other, so each CHOP edge left unequal charge that the demodulators turned into a steady
+       offset; the schematic gives 1.2% of full scale per fF from xchf's clock to o_m1.
+     - blocks row 5 on the drawn core
+     - The chopped pairs' spines leave the choppers to the right side by side, each chopper's
+       clock spines stand beside its inverters, clock tracks lie behind a supply track, and clock
+       and signal spines keep three pitches apart. The same bench reads 0.046%.
+     - ``chopped_coupling`` (``make chopped-coupling``, extracted: each clock's difference into
+       each chopped pair, at most 65 aF); row 5 in ``make signoff-extracted``

@@ -7,6 +7,7 @@ set chop_inv_p    {1.68 0.15 1}
 set chop_switch_n {1 0.15 1}
 set chop_switch_p {2 0.15 1}
 set chopper_pitch 1.7
+set chopper_spines 3.2
 
 set g2_bias       {10 1 2}
 set g2_tail       {10 1 10}
@@ -68,13 +69,18 @@ set spine_pitch 1.6
 set quiet_nets {o_ip o_in o_ipf o_inf}
 set quiet_clear 2.7
 set switch_clear 6.0
+
+# a clock spine beside a chopped node's spine couples each CHOP edge into that node alone, and
+# the demodulators turn the charge into an offset of about 1% of full scale per fF, so clock
+# spines and signal spines stand at least three pitches apart; supplies may stand beside either
+set clock_clear 3.4
 set device_gap  0.6
 set well_gap    2.0
 set divider_x    56
 
 # the pump spines stand off the chopper rows, between them and the capacitor array
 set pump_offset 8.0
-set pump_corridor 18.0
+set pump_corridor 40.0
 
 set out_dir build/layout
 file mkdir $out_dir/cells
@@ -323,6 +329,7 @@ proc chopper_fet {args} {
 # side sees the same neighbours; the pfets take the other clock phase
 proc chopper {side prefix ap an bp bn} {
     global chop_inv_n chop_switch_n chop_inv_p chop_switch_p quiet_nets row cursor quiet_switches
+    global chopper_switches chopper_spines clock_target
     set inv [set chop_inv_[string tolower $side]]
     set switch [set chop_switch_[string tolower $side]]
     if {$side eq "N"} {
@@ -330,6 +337,9 @@ proc chopper {side prefix ap an bp bn} {
     } else {
         lassign [list pfet_01v8 VDD ${prefix}_chb ${prefix}_ch] model rail straight crossed
     }
+    # room beside the inverters for this chopper's two clock spines
+    set clock_target($prefix) [expr {$cursor + $chopper_spines / 2}]
+    skip_to [expr {$cursor + $chopper_spines}]
     chopper_fet ${prefix}_I1$side $model $inv [list $rail ${prefix}_chb] {CHOP}
     chopper_fet ${prefix}_I2$side $model $inv [list ${prefix}_ch $rail] [list ${prefix}_chb]
     tap
@@ -341,6 +351,7 @@ proc chopper {side prefix ap an bp bn} {
     if {$bp in $quiet_nets} {
         lappend quiet_switches [list $row $first $cursor $prefix]
     }
+    lappend chopper_switches [list $first $cursor]
     tap
 }
 
@@ -348,6 +359,7 @@ snap internal
 load divider_core
 set rows {}
 set quiet_switches {}
+set chopper_switches {}
 
 # chopper switches, each nfet under its pfet
 row chopper_n {
@@ -542,10 +554,12 @@ for {set i 1} {$i < [lindex $ota_filter_r 2]} {incr i} {
 }
 
 # nets in the order in which their spines are set, each near the middle of its pins
+# the chopped pairs first, side by side, so that they take the places beside the choppers
 set spine_order {
-    o_ip o_in LP LN VDD VSS CHOP XP XN xg2p xg2n chx_ch chx_chb IBG g2_nb g2_sa g2_sb g2_fa g2_fb
-    qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_f1 o_f2 o_c1 o_c2 chf_ch chf_chb
-    o_o1 o_o2 o_s1 o_s2 o_m1 o_m2 chm_ch chm_chb o_sa o_sb chr_ch chr_chb
+    o_ip o_in o_sa o_sb XP XN xg2p xg2n o_f1 o_f2 o_c1 o_c2 o_s1 o_s2 o_m1 o_m2
+    chx_ch chx_chb chf_ch chf_chb chm_ch chm_chb chr_ch chr_chb
+    LP LN VDD VSS CHOP IBG g2_nb g2_sa g2_sb g2_fa g2_fb
+    qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_o1 o_o2
     o_ipf o_inf o_rt o_pr1 o_pr2 o_z
     o_dh o_dl o_dhb o_hs o_hp o_hold o_holdb o_holdd
 }
@@ -572,16 +586,30 @@ proc pins_of {r side} {
 }
 
 # quiet nets lie next to the row that holds their pins, with a supply or nk track between
-# them and the rest of the channel
+# them and the rest of the channel; clock tracks lie farthest from that row, with a supply track
+# between them and the signals, so that a clock track runs beside no signal track
 proc channel_order {side nets} {
     global quiet_nets
     set quiet {}
+    set clocks {}
     set rest {}
     foreach net $nets {
         if {$net in $quiet_nets} {
             lappend quiet $net
+        } elseif {[regexp {^CHOP$|_chb?$} $net]} {
+            lappend clocks $net
         } else {
             lappend rest $net
+        }
+    }
+    set clock_shield {}
+    if {[llength $clocks] && [llength $rest]} {
+        foreach net {VSS VDD} {
+            if {$net in $rest} {
+                set clock_shield $net
+                set rest [lsearch -all -inline -exact -not $rest $net]
+                break
+            }
         }
     }
     set shield {}
@@ -593,9 +621,9 @@ proc channel_order {side nets} {
         }
     }
     if {$side eq "up"} {
-        return [concat $quiet $shield $rest]
+        return [concat $quiet $shield $rest $clock_shield $clocks]
     }
-    return [concat $rest $shield $quiet]
+    return [concat $clocks $clock_shield $rest $shield $quiet]
 }
 
 proc stub {x y1 y2} {
@@ -720,7 +748,15 @@ set small_caps [list \
     [list CC $ota_miller_c o_z yo] \
     [list CD $feedforward_c Y qp] \
     [list CH $hold_c o_hold VSS]]
-set cap_x 0
+set chopper_right 0
+foreach r {chopper_n chopper_p} {
+    foreach e $elements($r) {
+        set chopper_right [expr {max($chopper_right, [lindex $e 2] + [lindex $e 3])}]
+    }
+}
+
+# right of the resistors, and right of the pump spines, which rise past them to the hold rows
+set cap_x [expr {$chopper_right + $pump_offset + 12.0}]
 foreach e $elements(resistors) {
     set cap_x [expr {max($cap_x, [lindex $e 2] + [lindex $e 3] + 4.0)}]
 }
@@ -804,7 +840,7 @@ foreach b $bars {
 }
 
 # a spine beside the pump chopper's switches couples into the nearer pump node alone, so only the
-# pump nets and that chopper's own clocks have spines within 6 um of those switches, and no clock
+# pump nets, the sense nets and that chopper's own clocks have spines within 6 um of those switches, and no clock
 # spine stands over them, less than 4 um to their left, or between them and the array
 set unclocked [lsearch -all -inline -not -regexp [dict keys $joins] {^CHOP$|_chb?$}]
 foreach group $quiet_switches {
@@ -812,7 +848,7 @@ foreach group $quiet_switches {
     set y1 [expr {$row_base($r) - 1.0}]
     set y2 [expr {$row_top($r) + 1.0}]
     lappend taken [list [expr {$x1 - $switch_clear}] [expr {$x2 + $switch_clear}] $y1 $y2 \
-        [concat $quiet_nets ${prefix}_ch ${prefix}_chb]]
+        [concat $quiet_nets o_sa o_sb ${prefix}_ch ${prefix}_chb]]
     lappend taken [list [expr {$x1 - $quiet_clear}] [expr {$array_left - 1.0}] $y1 $y2 $unclocked]
 }
 dict for {net list} $joins {
@@ -820,14 +856,23 @@ dict for {net list} $joins {
         error "net $net has no place in the spine order"
     }
 }
-set spine_limit [expr {$right + 3.0}]
+set spine_limit [expr {max($right, $array_right) + 3.0}]
 
-set chopper_right 0
-foreach r {chopper_n chopper_p} {
-    foreach e $elements($r) {
-        set chopper_right [expr {max($chopper_right, [lindex $e 2] + [lindex $e 3])}]
-    }
+
+# the clock tracks span the choppers in the channels below, between and above their rows, and a
+# signal spine that crosses them there takes charge from the clocks it happens to cross; so the
+# chopped nets' spines leave the choppers sideways, to the right, where each pair crosses only
+# the clock spines, both phases of each
+set clock_nets [lsearch -all -inline -regexp $spine_order {^CHOP$|_chb?$}]
+lappend taken [list -10.0 [expr {$chopper_right + 0.5}] -10.0 [expr {$row_base(filter) - 1.0}] \
+    [concat $clock_nets VDD VSS]]
+# and a chopper's clock spines stand beside its inverters, left of its switches, where the
+# chopped tracks, which leave to the right, do not cross them
+foreach group $chopper_switches {
+    lassign $group x1 x2
+    lappend taken [list [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] -10.0 [expr {$row_base(filter) - 1.0}] {VDD VSS}]
 }
+
 foreach net $spine_order {
     if {![dict exists $joins $net]} continue
     set keys [dict get $joins $net]
@@ -855,6 +900,9 @@ foreach net $spine_order {
     if {$net in $quiet_nets} {
         set target [expr {round(($chopper_right + $pump_offset) / $spine_pitch) * $spine_pitch}]
     }
+    if {[regexp {^(.*)_chb?$} $net -> prefix]} {
+        set target [expr {round($clock_target($prefix) / $spine_pitch) * $spine_pitch}]
+    }
     for {set i 0} {$i < 400} {incr i} {
         set x [expr {$target + ($i % 2 ? 1 : -1) * (($i + 1) / 2) * $spine_pitch}]
         if {$x < 0 || $x > $spine_limit} continue
@@ -873,6 +921,16 @@ foreach net $spine_order {
     }
     set clear [expr {$net in $quiet_nets ? $quiet_clear : 0.2}]
     lappend taken [list [expr {$x - $clear}] [expr {$x + $clear}] $y1 $y2]
+    if {$net ni {VDD VSS}} {
+        set clocked [regexp {^CHOP$|_chb?$} $net]
+        set alike [list VDD VSS]
+        foreach other $spine_order {
+            if {[regexp {^CHOP$|_chb?$} $other] == $clocked} {
+                lappend alike $other
+            }
+        }
+        lappend taken [list [expr {$x - $clock_clear}] [expr {$x + $clock_clear}] $y1 $y2 $alike]
+    }
     set spine_x($net) $x
     set spine_y($net) {}
 }

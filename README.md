@@ -75,14 +75,31 @@ filter capacitors stand on nk, and the correction pair takes the pump difference
 to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the project's own,
 `startup_samples`, runs the start-up bench on 30 mismatch samples at every corner.
 
-The table above predates the redesign of the divider core (strong-inversion loads, the ripple
-loop's low-pass and pump hold). The schematic rows were run again with `signoff sim` at every
-corner during the redesign and the CI run of this revision prints them all, but the table is not
-yet regenerated from it. The redrawn core passes DRC and LVS and its own configuration ends
-`SIGNOFF PASS`. The whole circuit with the redrawn extracted core still misses row 5 (23 to 36% of
-full scale) and law_idc at ff_cold (2.53 dB), so the estimator's rows run on the schematic of
-divider_core. That item, the fast crossing of the divider loop and every other open item stand in
-`signoff/pending`, which CI prints.
+On the drawn divider core. `make signoff-extracted` runs the same configuration with
+divider_core's layout key, so that the core is its extracted netlist in every row and the other
+blocks are schematics. Its run on the committed revision of this text (2026-12-24, outside CI)
+meets every locked row at every corner:
+
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| 1 | law_idc.error_db | at most 2 dB | 1.80 dB | ff_cold |
+| 1 | law_vs.error_db | at most 2 dB | 1.54 dB | ff_cold |
+| 2 | divider_loop.pm_deg | at least 50 deg | 61.9 deg | ff_cold, 100 uA |
+| 3 | divider_ac.bw_khz | at least 50 kHz | 57.5 kHz | ss_hot |
+| 4 | squarer_ac.bw_mhz | at least 8 MHz | 9.34 MHz | ss_hot |
+| 5 | offset.out_pct, 3 sigma of 30 samples | at most 6% | 5.37% | ss_hot |
+| 6 | power.supply_uw | at most 600 uW | 442 uW | tt |
+| 7 | model_law.diff_db | at most 1 dB | 0.37 dB | tt |
+| start-up | startup_samples.error_db, 30 samples | at most 1 dB | 0.14 dB | ss_hot |
+| own | offset_duty49 and offset_duty51, 3 sigma of 30 samples | at most 6% | 9.78% | tt, 49% duty |
+
+The two duty rows of the project's own are missed there, and the run takes about 300
+CPU-minutes, more than CI's whole budget, so the configuration in CI keeps divider_core's
+schematic; both stand in `signoff/pending` (extracted_core_rows). The first run on the redrawn core
+had missed row 5 by far (23 to 36% of full scale), because the layout script set clock spines
+beside the spines of chopped nodes; the script now keeps them apart, and the figure
+`chopped_coupling` (`make chopped-coupling`) prints each clock's imbalance into each chopped pair,
+at most 65 aF (design notes, "Whole circuit on the redrawn core"; design review, DR36).
 
 The supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent, against
 the specification's budget of about 170 uA. The power bench prints each block's current beside its
@@ -99,7 +116,7 @@ signoff/snr_estimator.toml power --corner tt`, schematic):
 G1's quad current flows from VDD through the divider's loads, so it counts in divider_core, and the
 squarer and the divider together draw 186 uA against their 100 uA. These block figures are from
 the first divider core; with the strong-inversion loads the whole circuit takes 442 uW at tt
-(power, schematic). The redrawn divider core measures 60,921 um² (`signoff run
+(power, schematic). The redrawn divider core measures 66,964 um² (`signoff run
 signoff/divider_core.toml`).
 
 ![law over the ambient current](doc/plots/law_idc.png)
@@ -161,6 +178,8 @@ Other targets:
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
 | `make sweep-clock-coupling` | the output change for 1 fF from each ripple-demodulator clock phase into each pump node, at tt and ss_hot |
 | `make pump-coupling` | the extracted divider core's capacitance from each clock net into each pump net, and each clock net's imbalance |
+| `make chopped-coupling` | the same for the chopped pairs around the divider core's four choppers |
+| `make signoff-extracted` | the estimator's configuration with divider_core's layout key, run whole (outside CI: about 300 CPU-minutes) |
 | `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
 | `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
 | `make records` | both long records on the Verilog-A model, `make record-ramp` and `make record-sectors`, with the parameter card named by `RECORD_CARD` (model/params/tt.inc unless given) |
