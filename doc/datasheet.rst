@@ -104,16 +104,19 @@ Electrical characteristics
 --------------------------
 
 The table is generated from the sign-off runs that it names (``make datasheet-table``), which
-were the CI runs of both configurations on a clean clone of revision f9bc160. The
+were the CI runs of both configurations on a clean clone of revision cac5b96. The
 estimator's rows run on the schematic of every block with estimated wire loads. divider_core is
 drawn, passes DRC and LVS in its own configuration, and rows 2 and 3 are judged there on its
 extracted netlist (core_pm and core_bw). Row 7 compares the Verilog-A model with the transistors.
+The whole estimator on the extracted divider core (``make signoff-extracted``, outside CI) meets
+every locked row at every corner on the same revision; its figures are in the README.
 
 .. include:: datasheet_table.rst
 
-Supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent: 21 uA in
-bias, 35 uA in ambient_tia, 24 uA in squarer and 162 uA in divider_core (power bench, schematic).
-The drawn divider core measures 44,492 um².
+Supply power at tt, Idc = 10 uA and vs = 500 mV is 442 uW without the photocurrent (power bench,
+schematic, in the table above). With the first divider core the supply current was 242 uA: 21 uA in
+bias, 35 uA in ambient_tia, 24 uA in squarer and 162 uA in divider_core. The drawn divider core
+measures 66,964 um².
 
 Rows not met, and limits of use
 -------------------------------
@@ -121,18 +124,20 @@ Rows not met, and limits of use
 Every item in this section stands in ``signoff/pending``, which CI prints.
 
 - Output noise. At Idc = 10 uA and vs = 100 mV the output noise, estimated from .noise with CHOP
-  held in each phase and integrated from 10 Hz to 10 MHz, is 210% of the output at tt and 190 to
-  338% over the corners, and 62 to 109% without flicker noise (``make noise``, schematic), against
-  the 20% aimed at. ngspice has no periodic noise analysis, so this is an estimate. A single
+  held in each phase and integrated from 10 Hz to 10 MHz, is 225% of the output at tt and 197 to
+  299% over the corners, and 80 to 121% without flicker noise (``make noise``, schematic), against
+  the 20% aimed at. ngspice has no periodic noise analysis, so this is an estimate. By analysis the
+  white share cannot fall below about 61% at a 10 us average with the present signal current per
+  standing current at the loads (design notes, "Floor of the output noise at 10 us"). A single
   reading of the output after one averager time constant is therefore not an SNR estimate at that
   point. A user averages it further, for example over a frame.
-- Extracted core. With divider_core's extracted netlist in the whole circuit, row 5 reads 6 to 95%
-  of full scale over the corners, startup up to 2.9 dB and law_vs 3.2 dB at tt, and row 4, read
-  against the squarer's passband, 6.9 MHz at ss_hot. Unequal CHOP coupling into the ripple loop's
-  pump nodes is the cause. The estimator's table above is on the schematic of divider_core.
-- At the fast crossing of transistors and passives the extracted divider loop has 47.4 degrees at
-  100 uA (``make crossing-divider``).
-- Row 4 is met with little margin: 8.04 MHz at ss_hot on the schematic.
+- Extracted core. CI judges the estimator on the schematic of divider_core, since the whole run on
+  the drawn core takes about 300 CPU-minutes. On the drawn core (``make signoff-extracted``) every
+  locked row is met, and the project's rows at 49% and 51% CHOP duty read 9.78 and 9.23% of full
+  scale at tt against 6 (5.29% and 3.82% on the schematic).
+- At the fast crossing of transistors and passives the extracted divider loop has 49.9 degrees at
+  100 uA, against 50 (``make crossing-divider`` with the layout key).
+- The stretch point at Idc = 1 uA reads 2.19 dB at ss_hot (law_1ua, schematic), against 2 dB.
 
 Model
 -----

@@ -43,6 +43,13 @@ proc results::toml_value {text index} {
     if {$char eq "\""} {
         return [toml_string $text $index]
     }
+    if {$char eq "'"} {
+        set close [string first ' $text [expr {$index + 1}]]
+        if {$close < 0} {
+            error "unterminated string"
+        }
+        return [list [string range $text [expr {$index + 1}] [expr {$close - 1}]] [expr {$close + 1}]]
+    }
     if {$char eq "\["} {
         set items {}
         set index [skip_space $text [expr {$index + 1}]]
@@ -97,10 +104,10 @@ proc results::toml {path} {
     set kind top
     set name ""
     set table {}
-    set number 0
-    foreach line [split [measure::read_file $path] \n] {
-        incr number
-        set line [string trimright $line \r]
+    set lines [split [measure::read_file $path] \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set number [expr {$i + 1}]
+        set line [string trimright [lindex $lines $i] \r]
         if {[regexp {^\s*(#.*)?$} $line]} {
             continue
         }
@@ -117,10 +124,33 @@ proc results::toml {path} {
         if {![regexp {^\s*([A-Za-z0-9_-]+)\s*=} $line match key]} {
             error "$path:$number: unparsed line '$line'"
         }
-        if {[catch {toml_value $line [string length $match]} result]} {
+        set start [skip_space $line [string length $match]]
+        if {[string range $line $start [expr {$start + 2}]] eq "'''"} {
+            # a multi-line literal string runs to the next ''', a newline right after the
+            # opening delimiter left out
+            set first $number
+            set pieces {}
+            set piece [string range $line [expr {$start + 3}] end]
+            while {[set close [string first "'''" $piece]] < 0} {
+                lappend pieces $piece
+                incr i
+                if {$i >= [llength $lines]} {
+                    error "$path:$first: unterminated string in '$line'"
+                }
+                set piece [string trimright [lindex $lines $i] \r]
+            }
+            lappend pieces [string range $piece 0 [expr {$close - 1}]]
+            set value [join $pieces \n]
+            if {[string index $value 0] eq "\n"} {
+                set value [string range $value 1 end]
+            }
+            set line $piece
+            set rest [expr {$close + 3}]
+        } elseif {[catch {toml_value $line [string length $match]} result]} {
             error "$path:$number: $result in '$line'"
+        } else {
+            lassign $result value rest
         }
-        lassign $result value rest
         if {![regexp {^\s*(#.*)?$} [string range $line $rest end]]} {
             error "$path:$number: unparsed text after the value in '$line'"
         }

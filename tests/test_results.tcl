@@ -51,6 +51,21 @@ at = {idc = ["2u", "100u"], vdd = 1.62}} values.toml]
         [dict get [lindex $sections 1 2] flag] [dict get [lindex $sections 1 2] list] [dict get [lindex $sections 1 2] at]
 } -cleanup {removeFile values.toml} -result {{a "quoted" word} 1500.0 true {2u 100u} {idc {2u 100u} vdd 1.62}}
 
+test toml-literal {literal strings on one line and over several, the backslashes kept} -body {
+    set path [makeFile [join [list \
+        {one = 'C:\a "b"'} \
+        "command = '''tclsh a.tcl \\" \
+        {    -x "y"''' # comment} \
+        {after = 2}] \n] literal.toml]
+    set table [lindex [results::toml $path] 0 2]
+    list [dict get $table one] [dict get $table command] [dict get $table after]
+} -cleanup {removeFile literal.toml} -result [list {C:\a "b"} "tclsh a.tcl \\\n    -x \"y\"" 2.0]
+
+test toml-literal-open {a multi-line string that never closes fails, naming the line it opened on} -body {
+    set path [makeFile [join [list {a = 1} {command = '''tclsh} {  more}] \n] open.toml]
+    list [catch {results::toml $path} message] [string match "*open.toml:2: unterminated string*" $message]
+} -cleanup {removeFile open.toml} -result {1 1}
+
 test toml-unparsed {an unparsed line, text after a value and an open string fail} -body {
     set result {}
     foreach text {"name: law" "max = 2 dB" "about = \"row 1"} {

@@ -25,39 +25,43 @@ Sectored Receivers" (Alves, Aguiar, Santos), sections II to IV.
 ## Results
 
 The figures below come from the `signoff run` of both configurations in CI on a clean clone of
-revision f9bc160 (2026-12-24). Both configurations end `SIGNOFF PASS`, and the open items of
+revision cac5b96 (2026-12-24). Both configurations end `SIGNOFF PASS`, and the open items of
 `signoff/pending` (below) are outside their rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C), with the passives at the corners'
 own extremes. The estimator's rows run on the schematic of every block. divider_core is drawn and
-passes DRC and LVS, and its own configuration judges rows 2 and 3 on its extracted netlist.
-k = 2.149e-6 A/V and a full scale of 0.269 V were fitted at tt by `make fit-k`. The datasheet,
-`doc/datasheet.rst`, gives every row's minimum, typical and maximum.
+passes DRC and LVS, its own configuration judges rows 2 and 3 on its extracted netlist, and the
+whole estimator on it is run outside CI (below). k = 2.149e-6 A/V and a full scale of 0.269 V were
+fitted at tt by `make fit-k`. The datasheet, `doc/datasheet.rst`, gives every row's minimum,
+typical and maximum.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | 1 | law_idc.error_db, Idc of 2 to 100 uA | at most 2 dB | 1.72 dB | ff_cold | schematic | met |
 | 1 | law_vs.error_db, vs of 100 to 500 mV | at most 2 dB | 1.48 dB | ss_hot | schematic | met |
-| stretch | law_1ua.error_db | at most 2 dB | 1.81 dB | ss_hot | schematic | met (gates nothing) |
-| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 68.3 deg | ff_cold, 100 uA | schematic | met |
-| 2 | core_loop.pm_deg at 2 and 100 uA (core_pm) | at least 50 deg | 57.7 deg | ff_cold, 100 uA | extracted core | met |
-| 3 | divider_ac.bw_khz | at least 50 kHz | 67.1 kHz | ss_hot | schematic | met |
-| 3 | divider_ac.bw_khz on the core alone (core_bw) | at least 50 kHz | 61.3 kHz | ss_hot | extracted core | met |
-| 4 | squarer_ac.bw_mhz | at least 8 MHz | 8.04 MHz | ss_hot | schematic | met |
-| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 4.95% | ff_cold | schematic | met |
-| 6 | power.supply_uw | at most 600 uW | 435 uW | tt | schematic | met |
-| 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.32 dB | tt | model and schematic | met |
-| function | function.ratio_error_db at tt | at most 2 dB | 0.36 dB | tt | schematic | met |
-| function | function.ratio_error_db | at most 2 dB | 0.45 dB | ss_cold | schematic | met |
+| stretch | law_1ua.error_db | at most 2 dB | 2.19 dB | ss_hot | schematic | missed (gates nothing) |
+| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 74.0 deg | ff_cold, 100 uA | schematic | met |
+| 2 | core_loop.pm_deg at 2 and 100 uA (core_pm) | at least 50 deg | 62.3 deg | ff_cold, 100 uA | extracted core | met |
+| 3 | divider_ac.bw_khz | at least 50 kHz | 56.2 kHz | ss_hot | schematic | met |
+| 3 | divider_ac.bw_khz on the core alone (core_bw) | at least 50 kHz | 57.5 kHz | ss_hot | extracted core | met |
+| 4 | squarer_ac.bw_mhz | at least 8 MHz | 11.5 MHz | ss_cold | schematic | met |
+| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 5.25% | ss_hot | schematic | met |
+| 6 | power.supply_uw | at most 600 uW | 442 uW | tt | schematic | met |
+| 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.31 dB | tt | model and schematic | met |
+| function | function.ratio_error_db at tt | at most 2 dB | 0.38 dB | tt | schematic | met |
+| function | function.ratio_error_db | at most 2 dB | 0.42 dB | ss_cold | schematic | met |
 | stability | tia_loop.pm_deg at 2 and 100 uA | at least 50 deg | 74.0 deg | ff_cold, 2 uA | schematic | met |
-| start-up | startup.error_db | at most 1 dB | 0.49 dB | ss_hot | schematic | met |
+| start-up | startup.error_db | at most 1 dB | 0.011 dB | ff_cold | schematic | met |
+| own | startup_samples.error_db, 30 samples at every corner | at most 1 dB | 0.15 dB | ss_hot | schematic | met |
 | own | tia_offset.pd_offset_mv, mean plus 3 sigma of 30 samples | at most 15 mV | 1.73 mV | ss_cold | schematic | met |
 | own | tia_ramp.pd_lowest_mv, 2 to 100 uA in 10 us and back | at least 0 mV | 48.5 mV | ss_hot | schematic | met |
-| own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 2.73% | tt, 49% duty | schematic | met |
+| own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 5.29% | tt, 49% duty | schematic | met |
+
+The CI run took 22 minutes on 8 cores and 146 CPU-minutes (`time bash .ci/run`).
 
 Both planted circuit faults are caught in that run: the divider tapped one unit high fails
 law_idc, and the converter wired to VCMY in place of VREFT fails model_law. The planted layout
 fault fails divider_core's LVS. Row 4 is read with the ripple loop's pump nodes held for the small
-signal (design review, DR28), which leaves it little margin.
+signal (design review, DR28).
 
 The Verilog-A model, `model/snr_estimator.va`, is fitted at each corner from block runs by the
 model_law bench (`make fit-model`). Against the transistors on the ten row-1 points it differs by
@@ -77,8 +81,8 @@ to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the 
 
 On the drawn divider core. `make signoff-extracted` runs the same configuration with
 divider_core's layout key, so that the core is its extracted netlist in every row and the other
-blocks are schematics. Its run on the committed revision of this text (2026-12-24, outside CI)
-meets every locked row at every corner:
+blocks are schematics. Its run on revision cac5b96 (2026-12-24, outside CI) meets every
+locked row at every corner, and both planted circuit faults fail their rows there as well:
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
