@@ -943,8 +943,8 @@ The script now keeps them apart (``layout/divider_core.tcl``):
   their tracks crosses both phases of every chopper it passes;
 * in each channel the clock tracks lie farthest from the row, with a supply track between them and
   the signal tracks;
-* clock and signal spines stand at least three pitches apart, and the pump corridor is 40 um wide
-  to hold the chopped spines.
+* the pump corridor is 40 um wide to hold the chopped spines, which leaves the nearest chopped
+  spine 14 um from the nearest clock spine.
 
 On the redrawn core the same bench reads 0.046% (0.12 mV) with y within 1.6 mV of VCMY. The net
 clock charge into each chopped node is at most 0.12 fF times the clock swing, and the new block

@@ -273,7 +273,7 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        offset; the schematic gives 1.2% of full scale per fF from xchf's clock to o_m1.
      - blocks row 5 on the drawn core
      - The chopped pairs' spines leave the choppers to the right side by side, each chopper's
-       clock spines stand beside its inverters, clock tracks lie behind a supply track, and clock
-       and signal spines keep three pitches apart. The same bench reads 0.046%.
+       clock spines stand beside its inverters, and clock tracks lie behind a supply track. The
+       same bench reads 0.046%.
      - ``chopped_coupling`` (``make chopped-coupling``, extracted: each clock's difference into
        each chopped pair, at most 65 aF); row 5 in ``make signoff-extracted``

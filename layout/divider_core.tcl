@@ -70,10 +70,8 @@ set quiet_nets {o_ip o_in o_ipf o_inf}
 set quiet_clear 2.7
 set switch_clear 6.0
 
-# a clock spine beside a chopped node's spine couples each CHOP edge into that node alone, and
-# the demodulators turn the charge into an offset of about 1% of full scale per fF, so clock
-# spines and signal spines stand at least three pitches apart; supplies may stand beside either
-set clock_clear 3.4
+# CHOP and the two phases of each chopper
+set clock_pattern {^CHOP$|_chb?$}
 set device_gap  0.6
 set well_gap    2.0
 set divider_x    56
@@ -589,14 +587,14 @@ proc pins_of {r side} {
 # them and the rest of the channel; clock tracks lie farthest from that row, with a supply track
 # between them and the signals, so that a clock track runs beside no signal track
 proc channel_order {side nets} {
-    global quiet_nets
+    global quiet_nets clock_pattern
     set quiet {}
     set clocks {}
     set rest {}
     foreach net $nets {
         if {$net in $quiet_nets} {
             lappend quiet $net
-        } elseif {[regexp {^CHOP$|_chb?$} $net]} {
+        } elseif {[regexp $clock_pattern $net]} {
             lappend clocks $net
         } else {
             lappend rest $net
@@ -840,9 +838,10 @@ foreach b $bars {
 }
 
 # a spine beside the pump chopper's switches couples into the nearer pump node alone, so only the
-# pump nets, the sense nets and that chopper's own clocks have spines within 6 um of those switches, and no clock
-# spine stands over them, less than 4 um to their left, or between them and the array
-set unclocked [lsearch -all -inline -not -regexp [dict keys $joins] {^CHOP$|_chb?$}]
+# pump nets, the sense nets and that chopper's own clocks have spines within 6 um of those
+# switches, and no clock spine stands over them, less than 4 um to their left, or between them and
+# the array
+set unclocked [lsearch -all -inline -not -regexp [dict keys $joins] $clock_pattern]
 foreach group $quiet_switches {
     lassign $group r x1 x2 prefix
     set y1 [expr {$row_base($r) - 1.0}]
@@ -856,14 +855,13 @@ dict for {net list} $joins {
         error "net $net has no place in the spine order"
     }
 }
-set spine_limit [expr {max($right, $array_right) + 3.0}]
-
+set spine_limit [expr {$right + 3.0}]
 
 # the clock tracks span the choppers in the channels below, between and above their rows, and a
 # signal spine that crosses them there takes charge from the clocks it happens to cross; so the
 # chopped nets' spines leave the choppers sideways, to the right, where each pair crosses only
 # the clock spines, both phases of each
-set clock_nets [lsearch -all -inline -regexp $spine_order {^CHOP$|_chb?$}]
+set clock_nets [lsearch -all -inline -regexp $spine_order $clock_pattern]
 lappend taken [list -10.0 [expr {$chopper_right + 0.5}] -10.0 [expr {$row_base(filter) - 1.0}] \
     [concat $clock_nets VDD VSS]]
 # and a chopper's clock spines stand beside its inverters, left of its switches, where the
@@ -921,16 +919,6 @@ foreach net $spine_order {
     }
     set clear [expr {$net in $quiet_nets ? $quiet_clear : 0.2}]
     lappend taken [list [expr {$x - $clear}] [expr {$x + $clear}] $y1 $y2]
-    if {$net ni {VDD VSS}} {
-        set clocked [regexp {^CHOP$|_chb?$} $net]
-        set alike [list VDD VSS]
-        foreach other $spine_order {
-            if {[regexp {^CHOP$|_chb?$} $other] == $clocked} {
-                lappend alike $other
-            }
-        }
-        lappend taken [list [expr {$x - $clock_clear}] [expr {$x + $clock_clear}] $y1 $y2 $alike]
-    }
     set spine_x($net) $x
     set spine_y($net) {}
 }

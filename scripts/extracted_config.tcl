@@ -4,18 +4,13 @@
 # flattened names of the extracted netlist (xota.ip becomes xota_ip).
 # usage: tclsh scripts/extracted_config.tcl ?CONFIG? ?OUT_DIR?
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval extracted {
     variable layout "build/layout/divider_core.gds"
     variable ports "VDD VSS XP XN LP LN CHOP VCMY IBG IBO Y"
     # an inner net of a subcircuit inside the core: xdut.xdivider.INSTANCE.(...).NET
     variable inner {xdut\.xdivider\.((?:x[a-z0-9_]+\.)+[a-z0-9_]+)}
-}
-
-proc extracted::read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 proc extracted::write_file {path text} {
@@ -31,9 +26,6 @@ proc extracted::config {text name} {
     variable ports
     if {[regexp -line {^\s*layout\s*=} $text]} {
         error "the configuration already names a layout"
-    }
-    if {[regexp -line {^\s*name\s*=\s*"snr_estimator} $text]} {
-        error "the configuration already has a name"
     }
     set cell "\[\[cell\]\]\nname = \"divider_core\"\n"
     set at [string first $cell $text]
@@ -77,7 +69,7 @@ proc extracted::decks {text root} {
     variable inner
     set result {}
     foreach {match path} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} $text] {
-        set deck_text [read_file [file join $root $path]]
+        set deck_text [measure::read_file [file join $root $path]]
         if {[regexp -nocase $inner $deck_text]} {
             lappend result $path [deck $deck_text [file dirname [file join $root $path]]]
         }
@@ -89,7 +81,7 @@ proc extracted::main {arguments} {
     set config [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : "signoff/snr_estimator.toml"}]
     set out [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : "build/extracted"}]
     set name [file rootname [file tail $config]]_extracted
-    set text [config [read_file $config] $name]
+    set text [config [measure::read_file $config] $name]
     foreach {path deck_text} [decks $text .] {
         set copy [file join $out [file tail $path]]
         write_file $copy $deck_text

@@ -46,6 +46,6 @@ test deck-include {a relative include is made absolute from the deck's folder, a
 
 test decks-missing {a deck that the configuration names and that is missing fails} -body {
     extracted::decks {deck = "benches/none.sp"} [makeDirectory empty]
-} -returnCodes error -match glob -result {couldn't open *none.sp*}
+} -returnCodes error -match glob -result {missing input: *none.sp}
 
 cleanupTests
