@@ -18,6 +18,12 @@ Cwxp xp 0 30f
 Cwxn xn 0 30f
 Cwcmy vcmy 0 60f
 
+* the ripple loop's pump nodes are held for the small signal, because with CHOP held
+* its correction pair closes a local loop around the ota that lowers the reference gain
+Cholp xdut.xota.ip 0 1
+Choln xdut.xota.in 0 1
+Rhold xdut.xota.ip xdut.xota.in 1meg
+
 * break across the 1 kOhm resistor between the ota output yo and its load y;
 * the source sets y - yo, so the resistor carries none of the measured current
 Vinj y xdut.yo dc 0 ac {vac}

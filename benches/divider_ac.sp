@@ -18,6 +18,12 @@ Cwxn xn 0 30f
 Cwy y 0 30f
 Cwcmy vcmy 0 60f
 
+* the ripple loop's pump nodes are held for the small signal, because with CHOP held
+* its correction pair closes a local loop around the ota that lowers the reference gain
+Cholp xdut.xota.ip 0 1
+Choln xdut.xota.in 0 1
+Rhold xdut.xota.ip xdut.xota.in 1meg
+
 .control
 set num_threads=1
 set wr_singlescale

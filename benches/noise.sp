@@ -10,6 +10,7 @@ output noise at Idc = 10 uA and vs = 100 mV, estimated from .noise with the chop
 * 50 kHz, which the running chopper does not do, so its pump nodes are held for the small signal
 Cholp xdut.xdivider.xota.ip 0 1
 Choln xdut.xdivider.xota.in 0 1
+Rhold xdut.xdivider.xota.ip xdut.xdivider.xota.in 1meg
 
 * ngspice refuses .noise under KLU, so the deck asks for Sparse whatever the build's default
 .options sparse

@@ -11,6 +11,7 @@ Chold xdut.xdivider.qp 0 1
 * correction pair feeds y back onto the loads and takes the gain down below 50 kHz
 Cholp xdut.xdivider.xota.ip 0 1
 Choln xdut.xdivider.xota.in 0 1
+Rhold xdut.xdivider.xota.ip xdut.xdivider.xota.in 1meg
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPF1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=9 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMPF2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=9 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMPS OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMPS OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPN nb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPK nk IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -18,10 +18,12 @@ XMNK nk nk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42
 XMNP pk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP pk pk VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input pair in weak inversion, 8.75 uA a side, for gm1 times R_L near 9
+* input pair in weak inversion, 8.75 uA a side; small, because its gates load
+* the divider's load nodes, whose pole sets the margin at the top crossover,
+* and its offset is chopped
 XMT tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 nf=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM1 f1 INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1 f1 INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * demodulator at the folding nodes
 XCHF VDD VSS CHOP f1 f2 c1 c2 chopper
@@ -38,13 +40,13 @@ XCHM VDD VSS CHOP m1 m2 s1 s2 chopper
 XM3 m1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4 m2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output stage, 7.5 uA
-XM6 OUT o2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output stage, 15 uA, for a second pole well above the top crossover
+XM6 OUT o2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* miller cap and nulling resistor; the resistor is about 2.5 times 1/gm of XM6,
-* so its zero leads the load and folding poles at the top crossover
+* miller cap and nulling resistor; Cc sets the crossover at Idc = 2 uA above
+* 50 kHz at ss_hot, and the nulling zero leads the load and folding poles
 XRZ o2 z VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * ripple-reduction loop
 * the chopped static error leaves a 450 kHz triangle on OUT; its slope, sensed
