@@ -9,6 +9,14 @@
 .control
 set num_threads=1
 tran 50n 200u
+
+* start state: the operating point comes from ngspice's transient fallback, so the
+* pump hold and the pump difference are printed as the run found them
+let pump = v(xdut.xdivider.xota.ip) - v(xdut.xdivider.xota.in)
+meas tran hold_start_v find v(xdut.xdivider.xota.hold) at=0
+meas tran pump_start find pump at=0
+let pump_start_mv = pump_start * 1e3
+print pump_start_mv
 let differential = v(outp) - v(outn)
 let swing = v(xdut.y) - v(xdut.vcmy)
 meas tran out_settled avg differential from=180u to=200u

@@ -10,6 +10,13 @@ set num_threads=1
 tran 50n 200u
 let differential = v(outp) - v(outn)
 meas tran out_settled avg differential from=180u to=200u
+
+* start state of the operating-point run, which ngspice reaches by its transient fallback
+let pump = v(xdut.xdivider.xota.ip) - v(xdut.xdivider.xota.in)
+meas tran hold_start_v find v(xdut.xdivider.xota.hold) at=0
+meas tran pump_start find pump at=0
+let pump_start_mv = pump_start * 1e3
+print pump_start_mv
 alterparam ramp = 1
 reset
 tran 50n 300u

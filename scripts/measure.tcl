@@ -297,6 +297,96 @@ proc measure::bandwidth {rows reference} {
     error "the gain never falls 3 dB below its value at $reference Hz"
 }
 
+# mean of a sampled waveform {time value} over each whole period from time zero, with the
+# samples interpolated at the period edges
+proc measure::period_means {rows period} {
+    if {$period <= 0} {
+        error "the period must be positive"
+    }
+    set means {}
+    set edge $period
+    set area 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row time value
+        if {[llength $previous]} {
+            lassign $previous last_time last_value
+            if {$time <= $last_time} {
+                error "time does not rise at $time"
+            }
+            while {$time >= $edge} {
+                set at [expr {$last_value + ($value - $last_value) * ($edge - $last_time) / ($time - $last_time)}]
+                set area [expr {$area + ($edge - $last_time) * ($last_value + $at) / 2.0}]
+                lappend means [expr {$area / $period}]
+                set area 0.0
+                set last_time $edge
+                set last_value $at
+                set edge [expr {$edge + $period}]
+            }
+            set area [expr {$area + ($time - $last_time) * ($last_value + $value) / 2.0}]
+        } elseif {$time != 0} {
+            error "the waveform starts at $time, not at zero"
+        }
+        set previous $row
+    }
+    return $means
+}
+
+# settling of a step response from its period means: the largest deviation from the final
+# value after the step (the mean of the last eight periods), the time from the step until the
+# means stay within BAND of the final value, and two shares of the peak (or of the band,
+# whichever is larger, so that a response already inside the band does not read its noise):
+# tail_pct, the first period of the opposite sign after the peak, and ring_pct, how far the
+# opposite lobe grows beyond that first period; a response that crosses its final value once
+# and returns monotonically (a fast kick followed by a slow integrator's tail) has a tail but
+# no ring, while an underdamped loop builds its opposite lobe after the crossing
+proc measure::settling {rows period step band} {
+    if {$band <= 0} {
+        error "the band must be positive"
+    }
+    set means [period_means $rows $period]
+    set first [expr {int(ceil($step / $period - 1e-9))}]
+    if {[llength $means] - $first < 16} {
+        error "fewer than 16 whole periods after the step"
+    }
+    set final [expr {[tcl::mathop::+ {*}[lrange $means end-7 end]] / 8.0}]
+    set deviations {}
+    foreach mean [lrange $means $first end] {
+        lappend deviations [expr {$mean - $final}]
+    }
+    set peak 0.0
+    set peak_at 0
+    set index 0
+    set last_out -1
+    foreach deviation $deviations {
+        if {abs($deviation) > abs($peak)} {
+            set peak $deviation
+            set peak_at $index
+        }
+        if {abs($deviation) > $band} {
+            set last_out $index
+        }
+        incr index
+    }
+    set opposite 0.0
+    set tail {}
+    foreach deviation [lrange $deviations $peak_at end] {
+        if {$deviation * $peak < 0} {
+            if {$tail eq {}} {
+                set tail [expr {abs($deviation)}]
+            }
+            set opposite [expr {max($opposite, abs($deviation))}]
+        }
+    }
+    if {$tail eq {}} {
+        set tail 0.0
+    }
+    set scale [expr {max(abs($peak), $band)}]
+    set settle [expr {($first + $last_out + 1) * $period - $step}]
+    dict create peak $peak settle [expr {max($settle, 0.0)}] \
+        tail_pct [expr {100.0 * $tail / $scale}] ring_pct [expr {100.0 * ($opposite - $tail) / $scale}]
+}
+
 # zero-amplitude output as a share of full scale, a magnitude
 proc measure::offset_pct {out full_scale} {
     if {$full_scale <= 0} {

@@ -172,6 +172,17 @@ proc post {mode folder constants_file} {
             print noise_pct [measure::worst $totals max]
             print white_pct [measure::worst $whites max]
         }
+        settle {
+            set constants [measure::constants $constants_file]
+            set period [expr {1.0 / [measure::value $log fchop_hz]}]
+            set step [measure::value $log step_s]
+            set band [expr {0.01 * [dict get $constants full_scale]}]
+            set figures [measure::settling [measure::columns [file join $folder settle.txt] 2 time] $period $step $band]
+            print peak_mv [expr {abs([dict get $figures peak]) * 1e3}]
+            print settle_us [expr {[dict get $figures settle] * 1e6}]
+            print tail_pct [dict get $figures tail_pct]
+            print ring_pct [dict get $figures ring_pct]
+        }
         default {
             error "unknown mode '$mode'"
         }

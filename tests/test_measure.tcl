@@ -270,4 +270,70 @@ test ngspice-clean {a clean run returns its log} -body {
     measure::value $log level
 } -result 1.0
 
+# a step at 50 us on 0.1 V, sampled every 50 ns to 200 us; SHAPE gives the deviation
+proc step_rows {shape} {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 50e-9}]
+        set after [expr {$time - 50e-6}]
+        set value [expr {$after < 0 ? 0.1 : 0.1 + [apply $shape $after]}]
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+test period-means-known {a ramp's mean over each period, with samples off the period edges} -body {
+    set rows {}
+    foreach time {0 0.3 0.7 1.1 1.5 2.0 2.6 3.0} {
+        lappend rows [list $time [expr {2.0 * $time}]]
+    }
+    measure::period_means $rows 1.0
+} -result {1.0 3.0 5.0}
+
+test period-means-garbled {time that does not rise, or starts late, fails} -body {
+    list [catch {measure::period_means {{0 1} {1 1} {1 2}} 0.5}] \
+        [catch {measure::period_means {{0.5 1} {1 1} {2 2}} 0.5}] \
+        [catch {measure::period_means {{0 1} {1 1}} 0}]
+} -result {1 1 1}
+
+test settling-known {an exponential of 10 mV and 5 us: peak, time into a 1 mV band, no ringing} -body {
+    set figures [measure::settling [step_rows {t {expr {0.01 * exp(-$t / 5e-6)}}}] 2e-6 50e-6 1e-3]
+    list [format %.2f [expr {[dict get $figures peak] * 1e3}]] \
+        [format %.1f [expr {[dict get $figures settle] * 1e6}]] [format %.2f [dict get $figures ring_pct]]
+} -result {8.12 12.0 0.00}
+
+test settling-sign {a falling step keeps its sign and gives the same settling} -body {
+    set figures [measure::settling [step_rows {t {expr {-0.01 * exp(-$t / 5e-6)}}}] 2e-6 50e-6 1e-3]
+    list [format %.2f [expr {[dict get $figures peak] * 1e3}]] [format %.1f [expr {[dict get $figures settle] * 1e6}]]
+} -result {-8.12 12.0}
+
+test settling-ringing {a damped ring: the opposite lobe's growth after the crossing, as a share of the peak} -body {
+    set shape {t {expr {0.01 * exp(-$t / 20e-6) * cos(2 * acos(-1) * $t / 40e-6)}}}
+    set figures [measure::settling [step_rows $shape] 2e-6 50e-6 1e-3]
+    expr {[dict get $figures ring_pct] > 25 && [dict get $figures ring_pct] < 45}
+} -result 1
+
+test settling-tail {a one-period kick of 10 mV and a monotone tail of 2 mV of the opposite sign (the edge sample trims both): a tail, no ring} -body {
+    set shape {t {expr {$t < 2e-6 ? 0.01 : -0.002 * exp(-($t - 2e-6) / 20e-6)}}}
+    set figures [measure::settling [step_rows $shape] 2e-6 50e-6 1e-3]
+    list [format %.1f [dict get $figures tail_pct]] [format %.1f [dict get $figures ring_pct]]
+} -result {17.7 0.0}
+
+test settling-peak-order {the larger deviation is the peak, whichever sign comes first} -body {
+    set up {t {expr {$t < 4e-6 ? 0.004 : ($t < 8e-6 ? -0.008 : 0.0)}}}
+    set down {t {expr {$t < 4e-6 ? -0.008 : ($t < 8e-6 ? 0.004 : 0.0)}}}
+    list [format %.1f [expr {[dict get [measure::settling [step_rows $up] 2e-6 50e-6 1e-3] peak] * 1e3}]] \
+        [format %.1f [expr {[dict get [measure::settling [step_rows $down] 2e-6 50e-6 1e-3] peak] * 1e3}]]
+} -result {-8.0 -8.0}
+
+test settling-inside-band {a response inside the band reads its swing against the band} -body {
+    set shape {t {expr {$t < 2e-6 ? 0.0002 : ($t < 4e-6 ? -0.00002 : ($t < 6e-6 ? -0.00012 : 0.0))}}}
+    set ring [dict get [measure::settling [step_rows $shape] 2e-6 50e-6 1e-3] ring_pct]
+    expr {$ring > 9 && $ring < 11}
+} -result 1
+
+test settling-short {a record with too few periods after the step fails} -body {
+    measure::settling [lrange [step_rows {t {expr {0.0}}}] 0 1500] 2e-6 50e-6 1e-3
+} -returnCodes error -match glob -result {fewer than 16*}
+
 cleanupTests

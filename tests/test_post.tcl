@@ -39,6 +39,32 @@ test post-offset-missing {a missing swing fails} -body {
     run_post offset "out_settled = 0.024\nswing_highest = 0.1"
 } -cleanup {removeDirectory post_run} -returnCodes error -match glob -result {no value 'swing_lowest'*}
 
+# y after a step at 20 us (its first sample 50 ns later): 50 mV above its final value, decaying
+# with 2 us, so 29.6 mV over the first period and inside a 4 mV band after two
+proc settle_file {folder} {
+    set channel [open [file join $folder settle.txt] w]
+    puts $channel " time yv"
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {$i * 50e-9}]
+        set value [expr {$time < 20e-6 ? 0.1 : 0.1 + 0.05 * exp(-($time - 20e-6) / 2e-6)}]
+        puts $channel "$time $value"
+    }
+    close $channel
+}
+
+test post-settle {peak and settling of the chopped step, in whole CHOP periods} -body {
+    set folder [makeDirectory post_run]
+    settle_file $folder
+    set figures [run_post settle "fchop_hz = 4.5e5\nstep_s = 2e-5"]
+    list [format %.1f [dict get $figures peak_mv]] [format %.2f [dict get $figures settle_us]] \
+        [format %.1f [dict get $figures ring_pct]]
+} -cleanup {removeDirectory post_run} -result {29.6 4.44 0.0}
+
+test post-settle-missing {a missing waveform or step time fails} -body {
+    list [catch {run_post settle "fchop_hz = 4.5e5\nstep_s = 2e-5"}] \
+        [catch {settle_file [makeDirectory post_run]; run_post settle "fchop_hz = 4.5e5"}]
+} -cleanup {removeDirectory post_run} -result {1 1}
+
 test post-startup {start-up error of a 10% low output, and a negative output gives nan} -body {
     list [format %.3f [lindex [run_post startup "out_ramped = 0.36\nout_settled = 0.4"] 1]] \
         [lindex [run_post startup "out_ramped = -0.36\nout_settled = 0.4"] 1]
