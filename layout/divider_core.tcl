@@ -29,7 +29,7 @@ set output_r      {1 2}
 
 set ota_bias      {4 2 2}
 set ota_fold_p    {4 2 9}
-set ota_stage2_p  {4 2 6}
+set ota_stage2_p  {4 2 12}
 set ota_tail_p    {4 2 1}
 set ota_cas_ref_p {2 2 1}
 set ota_pk_ref_n  {1 2 1}
@@ -37,13 +37,13 @@ set ota_pk_p      {0.5 8 1}
 set ota_tail_ref  {2 2 1}
 set ota_nk_ref    {0.42 12 1}
 set ota_tail      {2 2 14}
-set ota_input     {5 1 4}
+set ota_input     {5 0.5 2}
 set ota_cas_p     {8 2 8}
 set ota_cas_n     {4 2 2}
 set ota_mirror    {4 8 2}
-set ota_stage2_n  {4 0.5 2}
+set ota_stage2_n  {4 0.5 4}
 set ota_null_r_l  20
-set ota_miller_c  {16 16 4}
+set ota_miller_c  {12.5 12.5 4}
 set ota_sense_c   {1.6 1.6 1}
 set ota_pump_c    {21.5 21.5}
 set ota_filter_r  {0.35 57 8}
