@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff/snr_estimator
 CORE_RUN ?= build/signoff/divider_core
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling chopped-coupling signoff-extracted datasheet-table \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling sense-coupling chopped-coupling crossing-core signoff-extracted datasheet-table \
 	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
 	records record-ramp record-sectors
 
@@ -99,6 +99,10 @@ signoff-extracted: layout model
 pump-coupling: layout
 	tclsh scripts/sweep.tcl pump_coupling signoff/divider_core.toml pump_coupling --corner tt -j 2
 
+# the ripple loop's sense nodes into the pump nodes, beside the clocks' pump coupling
+sense-coupling: layout
+	tclsh scripts/sweep.tcl sense_coupling signoff/divider_core.toml sense_coupling --corner tt -j 2
+
 # the same for the chopped pairs around the four choppers
 chopped-coupling: layout
 	tclsh scripts/sweep.tcl chopped_coupling signoff/divider_core.toml chopped_coupling --corner tt -j 2
@@ -113,7 +117,7 @@ noise-plot:
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_crossing,fast_crossing,fast_hot_low
 
-crossings: crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step
+crossings: crossing-tia crossing-squarer crossing-divider crossing-core crossing-function chop-stopped chop-in-step ambient-step
 
 crossing-tia:
 	tclsh scripts/sweep.tcl crossing_tia $(CROSSINGS) tia_loop --corner $(CROSSING_CORNERS) --at idc=2u,100u
@@ -124,6 +128,11 @@ crossing-squarer:
 crossing-divider:
 	tclsh scripts/sweep.tcl crossing_divider_loop $(CROSSINGS) divider_loop --corner $(CROSSING_CORNERS) --at idc=2u,100u
 	tclsh scripts/sweep.tcl crossing_divider_ac $(CROSSINGS) divider_ac --corner $(CROSSING_CORNERS)
+
+# the drawn core's loop and bandwidth at the two crossings, on its extracted netlist
+crossing-core: layout
+	-tclsh scripts/sweep.tcl crossing_core_loop benches/crossings_core.toml core_loop --corner slow_crossing,fast_crossing --at idc=2u,100u
+	-tclsh scripts/sweep.tcl crossing_core_ac benches/crossings_core.toml divider_ac --corner slow_crossing,fast_crossing
 
 crossing-function:
 	tclsh scripts/sweep.tcl crossing_function $(CROSSINGS) function --corner $(CROSSING_CORNERS)

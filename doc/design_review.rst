@@ -4,7 +4,8 @@ Design review
 The faults below were found in the plan, DR1 to DR11 in a first reading against the
 specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
 the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
-with the model and the datasheet's curves, and DR30 to DR36 after the divider core was drawn. Every fault was
+with the model and the datasheet's curves, DR30 to DR36 after the divider core was drawn, and DR37 to DR42
+after the whole circuit was run on the redrawn core. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -277,3 +278,57 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        same bench reads 0.046%.
      - ``chopped_coupling`` (``make chopped-coupling``, extracted: each clock's difference into
        each chopped pair, at most 65 aF); row 5 in ``make signoff-extracted``
+   * - DR37
+     - On the drawn core, the offset rows at CHOP duty of 49 and 51% read 9.78 and 9.23% of full
+       scale at tt (three sigma of 30 samples) against 6. The ripple loop's sense nodes swap
+       between the pump nodes at every CHOP edge, so each capacitance on them moves charge between
+       the pumps: 44.3 and 42.2 fF of wiring, 13.7 fF of it between sa and sb, against sense
+       capacitors of about 5 fF, an 18 MOhm leak across the pump at 450 kHz.
+     - blocks the project's duty rows on the drawn core
+     - Each sense capacitor on a short link of its own beside the sense chopper, the links apart
+       and mirrored, and the sense tracks between the two pump tracks in both chopper channels in
+       opposite orders: 11.6 and 11.5 fF of wiring, 1.16 fF between them, nothing into ipf or inf.
+       Then sense capacitors of 1.6 by 6.4 um in place of 1.6 by 1.6 (four times the sense charge).
+     - ``sense_coupling`` (``make sense-coupling``, extracted, beside ``pump_coupling``);
+       offset_duty49 and offset_duty51 on the drawn core (design notes, "Ripple integrator leak
+       through the sense nodes"), which CI does not run (``signoff/pending``, extracted_core_rows)
+   * - DR38
+     - CI judges the estimator on divider_core's schematic; the drawn core is judged whole only
+       outside CI, at about 325 CPU-minutes against CI's 180.
+     - the drawn core is unguarded in CI
+     - Not fixed yet: the cheaper simulation of the drawn core is still to be built.
+     - listed in ``signoff/pending`` (extracted_core_rows)
+   * - DR39
+     - The supply current is above the specification's budget of about 170 uA and was not listed;
+       the README's per-block table gave the first core's figures.
+     - a figure of the specification unmet and unlisted
+     - Listed in ``signoff/pending`` (supply_budget) with each block's figure: 253 uA at tt, the
+       divider core 173 uA against 50, after its OTA's output stage was doubled for row 3.
+     - ``power`` per block at tt; ``signoff/pending`` (supply_budget)
+   * - DR40
+     - The offset, start-up and duty benches start from an operating point that ngspice reached
+       only by its transient fallback, at every corner.
+     - results may depend on the solver's path
+     - Each prints at its first time point the pump hold's gate (``hold_start_v``) and the pump
+       difference (``pump_start_mv``); the design notes give what the runs start from.
+     - offset, offset_duty49, offset_duty51 and startup_samples (design notes, "Start state of
+       the transient benches")
+   * - DR41
+     - Copies differ in gain by 0.45 to 0.47 dB sigma at tt and 0.49 to 0.51 dB at ff_cold on the
+       drawn core (law_idc over ten mismatch samples), and at ff_cold samples reach 2.45 dB at 2 uA
+       and 2.90 dB at 100 uA, past row 1's 2 dB.
+     - costs the sector pick and row 1 in most copies at ff_cold
+     - Not fixed yet: the matching row and the error budget per corner are still to be built.
+     - listed in ``signoff/pending`` (error_budget)
+   * - DR42
+     - ``divider_ac`` held CHOP but not the pump nodes, so the ripple loop's local loop around the
+       OTA lowered its 1 kHz reference and row 3 was read late: 56.2 kHz at ss_hot with the pumps
+       live against 33.3 kHz with them held (schematic), so row 3 was missed at both slow
+       corners.
+     - blocks row 3, a row of the specification
+     - Every bench that holds CHOP for a small-signal figure holds the pump nodes. The divider
+       loop's gain at 2 uA rose with a Miller capacitor of 25 by 25 um, a doubled output stage
+       and an input pair of 10/0.5 um (design notes, "Row 3 with the ripple loop held"); the
+       chopped step of static current at the loads shows the running loop settling.
+     - divider_bw at every corner; core_bw and core_pm on the drawn core in
+       ``signoff/divider_core.toml``; ``divider_settle`` at 2 and 100 uA at every corner

@@ -28,7 +28,7 @@ set feedforward_c {16 16 1}
 set output_r      {1 2}
 
 set ota_bias      {4 2 2}
-set ota_fold_p    {4 2 9}
+set ota_fold_p    {4 2 10}
 set ota_stage2_p  {4 2 12}
 set ota_tail_p    {4 2 1}
 set ota_cas_ref_p {2 2 1}
@@ -44,7 +44,7 @@ set ota_mirror    {4 8 2}
 set ota_stage2_n  {4 0.5 4}
 set ota_null_r_l  20
 set ota_miller_c  {12.5 12.5 4}
-set ota_sense_c   {1.6 1.6 1}
+set ota_sense_c   {1.6 6.4 1}
 set ota_pump_c    {21.5 21.5}
 set ota_filter_r  {0.35 57 8}
 set ota_pseudo_r  {0.42 1 1}
@@ -67,6 +67,7 @@ set spine_pitch 1.6
 # spare track on each side and a supply track between them and the rest of the channel,
 # and their spines keep other spines 4 um away
 set quiet_nets {o_ip o_in o_ipf o_inf}
+set sense_nets {o_sa o_sb}
 set quiet_clear 2.7
 set switch_clear 6.0
 
@@ -76,9 +77,12 @@ set device_gap  0.6
 set well_gap    2.0
 set divider_x    56
 
-# the pump spines stand off the chopper rows, between them and the capacitor array
-set pump_offset 8.0
-set pump_corridor 40.0
+# the pump spines stand off the sense capacitors, between them and the capacitor array
+set pump_offset 6.0
+set pump_corridor 50.0
+
+# the sense links stand this far apart, each with its capacitor on its far side
+set sense_gap 4.8
 
 set out_dir build/layout
 file mkdir $out_dir/cells
@@ -624,6 +628,20 @@ proc channel_order {side nets} {
     return [concat $clocks $clock_shield $rest $shield $quiet]
 }
 
+# in the chopper channels the sense tracks lie between the two pump tracks, each beside one
+# of them, and the pfet row's in the other order, so that over both channels sa and sb each
+# run beside ip once and beside in once
+proc sense_between {order swap} {
+    set order [lsearch -all -inline -not -regexp $order {^o_s[ab]$}]
+    set p [lsearch -exact $order o_ip]
+    set n [lsearch -exact $order o_in]
+    if {$p < 0 || $n < 0 || abs($p - $n) != 1} {
+        error "the pump tracks are not side by side in a chopper channel: $order"
+    }
+    set sense [expr {$swap ? {o_sb o_sa} : {o_sa o_sb}}]
+    return [linsert $order [expr {max($p, $n)}] {*}$sense]
+}
+
 proc stub {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
@@ -637,8 +655,12 @@ for {set k 0} {$k <= $rows_count} {incr k} {
     set upper [expr {$k < $rows_count ? [nets_of [pins_of [lindex $rows $k] down]] : {}}]
     set y [expr {$base + 0.8}]
     foreach side {up down} nets [list $lower $upper] {
-        foreach net [channel_order $side $nets] {
-            set gap [expr {$net in $quiet_nets ? $track_pitch : 0}]
+        set order [channel_order $side $nets]
+        if {$side eq "down" && [lindex $rows $k] in {chopper_n chopper_p}} {
+            set order [sense_between $order [expr {[lindex $rows $k] eq "chopper_p"}]]
+        }
+        foreach net $order {
+            set gap [expr {$net in $quiet_nets || $net in $sense_nets ? $track_pitch : 0}]
             set y [expr {$y + $gap}]
             set track_y($k,$side,$net) $y
             set y [expr {$y + $track_pitch + $gap}]
@@ -741,8 +763,6 @@ set bars {}
 # small capacitors stacked beside the resistors; both plates leave on m4, the top plate
 # above the capacitor and the bottom plate below it
 set small_caps [list \
-    [list CS1 $ota_sense_c yo o_sa] \
-    [list CS2 $ota_sense_c VSS o_sb] \
     [list CC $ota_miller_c o_z yo] \
     [list CD $feedforward_c Y qp] \
     [list CH $hold_c o_hold VSS]]
@@ -753,8 +773,49 @@ foreach r {chopper_n chopper_p} {
     }
 }
 
+# sense capacitors right of the sense chopper, between the chopper rows' channels
+# every CHOP edge swaps sa and sb between the pump nodes, so any capacitance on them leaks
+# charge between the pumps; each therefore takes a short link of its own from its two switch
+# tracks through its capacitor's bottom plate, the links apart and mirrored, and no pump
+# wire beside them
+lassign $ota_sense_c w l
+lassign [cap_cell $w $l] sense_cell s
+lassign [extent $s] sx1 sy1 sx2 sy2
+lassign [center [lindex [dict get $s mimcapcontact] 0]] spx spy
+lassign [center [lindex [dict get $s via3] 0]] svx svy
+set sense_bottom [expr {$row_top(chopper_n) + 2.0}]
+set sense_top [expr {$sense_bottom + $sy2 - $sy1}]
+set sense_oy [expr {$sense_bottom - $sy1}]
+set spine_x(o_sa) [q [expr {$chopper_right + 1.0 + $svx - $sx1}]]
+set spine_x(o_sb) [q [expr {$spine_x(o_sa) + $sense_gap}]]
+set sense_ox(o_sa) [expr {$spine_x(o_sa) - $svx}]
+set sense_ox(o_sb) [expr {$spine_x(o_sb) - 0.2 - $sx1}]
+set sense_right [expr {$sense_ox(o_sb) + $sx2}]
+foreach net {o_sa o_sb} name {CS1 CS2} {
+    box values 0 0 0 0
+    getcell $sense_cell child 0 0 parent [q $sense_ox($net)]um [q $sense_oy]um
+    identify ${name}_0
+    set spine_y($net) [list [expr {($sense_bottom + $sense_top) / 2}]]
+}
+
+# CS1's top plate to yo, on m2 above both capacitors; CS2's to VSS, on m4 below them
+set yo_route_y [expr {$sense_top + 1.5}]
+set yo_route_x [expr {$sense_ox(o_sa) + $spx}]
+rect metal4 [expr {$yo_route_x - 0.25}] [expr {$sense_oy + $spy}] [expr {$yo_route_x + 0.25}] [expr {$yo_route_y + 0.25}]
+rect metal3 [expr {$yo_route_x - 0.3}] [expr {$yo_route_y - 0.25}] [expr {$yo_route_x + 0.3}] [expr {$yo_route_y + 0.25}]
+via 3 $yo_route_x $yo_route_y
+via 2 $yo_route_x $yo_route_y
+set x [expr {$sense_ox(o_sb) + $spx}]
+set y [expr {$sense_bottom - 1.5}]
+rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$sense_oy + $spy}]
+lappend bars [list metal4 VSS $x $y]
+if {$yo_route_y + 1.0 > $row_base(chopper_p) - 17.0} {
+    error "no room for the sense capacitors between the chopper rows"
+}
+
 # right of the resistors, and right of the pump spines, which rise past them to the hold rows
-set cap_x [expr {$chopper_right + $pump_offset + 12.0}]
+set pump_x [expr {$sense_right + $pump_offset}]
+set cap_x [expr {$pump_x + 12.0}]
 foreach e $elements(resistors) {
     set cap_x [expr {max($cap_x, [lindex $e 2] + [lindex $e 3] + 4.0)}]
 }
@@ -786,6 +847,10 @@ foreach c $small_caps {
     set cap_y [expr {$oy + $y2 + 3.5}]
 }
 set taken [list [list [expr {$cap_x - 0.5}] [expr {$cap_right + 0.5}] $row_base(resistors) $cap_y]]
+lappend taken [list [expr {$chopper_right + 0.5}] [expr {$sense_right + 0.5}] -10.0 $row_base(chopper_p)]
+
+# yo carries the ripple triangle, so its spine keeps clear of the pump and sense wiring
+lappend taken [list $chopper_right $cap_x -10.0 1e4 [lsearch -all -inline -not -exact $spine_order yo]]
 
 # ripple-loop capacitors: one array of 21.5 um units right of the lower rows, the positive side's
 # units on the left and the negative side's on the right, pump units in the lower four rows and
@@ -875,6 +940,7 @@ foreach net $spine_order {
     if {![dict exists $joins $net]} continue
     set keys [dict get $joins $net]
     if {[llength $keys] < 2 && [lsearch -exact $keys bar] < 0} continue
+    if {$net in {o_sa o_sb}} continue
     set xs {}
     set ys {}
     foreach key $keys {
@@ -896,7 +962,7 @@ foreach net $spine_order {
     set y2 [expr {[lindex $ys end] + 1.0}]
     set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch) * $spine_pitch}]
     if {$net in $quiet_nets} {
-        set target [expr {round(($chopper_right + $pump_offset) / $spine_pitch) * $spine_pitch}]
+        set target [expr {round($pump_x / $spine_pitch) * $spine_pitch}]
     }
     if {[regexp {^(.*)_chb?$} $net -> prefix]} {
         set target [expr {round($clock_target($prefix) / $spine_pitch) * $spine_pitch}]
@@ -952,9 +1018,25 @@ foreach b $bars {
     lappend spine_y($net) $y
 }
 
+# yo to CS1 down the right of the array, from yo's lowest track
+set yo_column [expr {$array_right + 6.0}]
+set yo_low {}
+foreach key [array names track_x] {
+    lassign [split $key ,] k side net
+    if {$net eq "yo"} {
+        lappend yo_low $track_y($k,$side,$net)
+    }
+}
+set yo_low [lindex [lsort -real $yo_low] 0]
+rect metal2 [expr {$yo_route_x - 0.18}] [expr {$yo_route_y - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_route_y + 0.15}]
+rect metal2 [expr {$spine_x(yo) - 0.18}] [expr {$yo_low - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_low + 0.15}]
+rect metal3 [expr {$yo_column - 0.2}] [expr {$yo_route_y - 0.25}] [expr {$yo_column + 0.2}] [expr {$yo_low + 0.25}]
+via 2 $yo_column $yo_route_y
+via 2 $yo_column $yo_low
+
 # guard ring, the block's one substrate tie, on VSS
 set ring_x1 -4.0
-set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $array_right + 4.0)}]
+set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $array_right + 4.0, $yo_column + 3.0)}]
 set ring_y1 -3.0
 set ring_y2 [expr {max($channels_top, $array_top, $cap_y) + 2.0}]
 lappend spine_y(VSS) [expr {$ring_y1 + 0.3}]

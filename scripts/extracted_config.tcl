@@ -1,7 +1,8 @@
 # Writes the estimator's configuration on the drawn divider core: the configuration in
 # signoff/snr_estimator.toml with divider_core's layout key and ports, under its own name, and
-# copies of the decks that hold inner nets of the core by their schematic names, renamed to the
-# flattened names of the extracted netlist (xota.ip becomes xota_ip).
+# copies of the decks that hold inner nets of the core by their schematic names, themselves or in
+# a file that they include, renamed to the flattened names of the extracted netlist (xota.ip
+# becomes xota_ip).
 # usage: tclsh scripts/extracted_config.tcl ?CONFIG? ?OUT_DIR?
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -64,14 +65,50 @@ proc extracted::deck {text directory} {
     return [join $lines \n]
 }
 
-# the decks that name inner nets of the core, as {config_path text} pairs
+# the files that a deck includes by relative paths, normalized
+proc extracted::included {text directory} {
+    set paths {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            lappend paths [file normalize [file join $directory $path]]
+        }
+    }
+    return $paths
+}
+
+# the included files that name inner nets of the core, as {normalized_path text} pairs, renamed
+proc extracted::includes {text root} {
+    variable inner
+    set result [dict create]
+    foreach {match path} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} $text] {
+        set deck_path [file join $root $path]
+        foreach include [included [measure::read_file $deck_path] [file dirname $deck_path]] {
+            set include_text [measure::read_file $include]
+            if {[regexp -nocase $inner $include_text]} {
+                dict set result $include [deck $include_text [file dirname $include]]
+            }
+        }
+    }
+    return $result
+}
+
+# the decks that name inner nets of the core, themselves or in a file that they include, as
+# {config_path text} pairs
 proc extracted::decks {text root} {
     variable inner
     set result {}
+    set renamed [includes $text $root]
     foreach {match path} [regexp -all -inline -line {^deck\s*=\s*"([^"]+)"} $text] {
         set deck_text [measure::read_file [file join $root $path]]
-        if {[regexp -nocase $inner $deck_text]} {
-            lappend result $path [deck $deck_text [file dirname [file join $root $path]]]
+        set directory [file dirname [file join $root $path]]
+        set named [regexp -nocase $inner $deck_text]
+        foreach include [included $deck_text $directory] {
+            if {[dict exists $renamed $include]} {
+                set named 1
+            }
+        }
+        if {$named} {
+            lappend result $path [deck $deck_text $directory]
         }
     }
     return $result
@@ -82,9 +119,16 @@ proc extracted::main {arguments} {
     set out [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : "build/extracted"}]
     set name [file rootname [file tail $config]]_extracted
     set text [config [measure::read_file $config] $name]
+    # renamed copies of included files, which the copied decks include in place of the originals
+    set moved {}
+    dict for {path include_text} [includes $text .] {
+        set copy [file normalize [file join $out [file tail $path]]]
+        write_file $copy $include_text
+        lappend moved ".include $path\n" ".include $copy\n"
+    }
     foreach {path deck_text} [decks $text .] {
         set copy [file join $out [file tail $path]]
-        write_file $copy $deck_text
+        write_file $copy [string map $moved $deck_text\n]
         set text [string map [list "deck = \"$path\"" "deck = \"$copy\""] $text]
     }
     write_file [file join $out $name.toml] $text

@@ -48,4 +48,33 @@ test decks-missing {a deck that the configuration names and that is missing fail
     extracted::decks {deck = "benches/none.sp"} [makeDirectory empty]
 } -returnCodes error -match glob -result {missing input: *none.sp}
 
+test includes-renamed {an included file that names inner nets is renamed, and its deck is copied} -body {
+    set root [makeDirectory inc_root]
+    file mkdir [file join $root benches]
+    set f [open [file join $root benches offset.inc] w]
+    puts $f "meas tran h find v(xdut.xdivider.xota.hold) at=0"
+    close $f
+    set f [open [file join $root benches duty.sp] w]
+    puts $f ".include offset.inc\nV1 a 0 1"
+    close $f
+    set f [open [file join $root benches plain.sp] w]
+    puts $f ".include other.inc\nV1 a 0 1"
+    close $f
+    set f [open [file join $root benches other.inc] w]
+    puts $f "R1 a 0 1k"
+    close $f
+    set config "deck = \"benches/duty.sp\"\ndeck = \"benches/plain.sp\""
+    set renamed [extracted::includes $config $root]
+    list [dict size $renamed] [string trim [lindex [dict values $renamed] 0]] \
+        [lindex [extracted::decks $config $root] 0]
+} -cleanup {removeDirectory inc_root} -result {1 {meas tran h find v(xdut.xdivider.xota_hold) at=0} benches/duty.sp}
+
+test includes-missing {a missing included file fails} -body {
+    set root [makeDirectory inc_root]
+    set f [open [file join $root duty.sp] w]
+    puts $f ".include none.inc"
+    close $f
+    extracted::includes {deck = "duty.sp"} $root
+} -cleanup {removeDirectory inc_root} -returnCodes error -match glob -result {missing input: *none.inc}
+
 cleanupTests
