@@ -71,11 +71,17 @@ set sense_nets {o_sa o_sb}
 set quiet_clear 2.7
 set switch_clear 6.0
 
+# the wiring of the ota's chopped nodes and of the loads sets the divider loop's phase margin,
+# so their tracks stand half a track off their neighbours; not in the chopper channels, where
+# the wider tracks tip the chopped pairs' balance under the clock spines
+set spread_nets {o_f1 o_f2 o_c1 o_c2 o_m1 o_m2 o_s1 o_s2 LP LN}
+
 # CHOP and the two phases of each chopper
 set clock_pattern {^CHOP$|_chb?$}
 set device_gap  0.6
 set well_gap    2.0
 set divider_x    56
+set load_r_x     51.6
 
 # the pump spines stand off the sense capacitors, between them and the capacitor array
 set pump_offset 6.0
@@ -363,27 +369,8 @@ set rows {}
 set quiet_switches {}
 set chopper_switches {}
 
-# chopper switches, each nfet under its pfet
-row chopper_n {
-    skip_to [expr {$well_gap / 2}]
-    tap
-    chopper N chx XP XN xg2p xg2n
-    chopper N chf o_f1 o_f2 o_c1 o_c2
-    chopper N chm o_m1 o_m2 o_s1 o_s2
-    chopper N chr o_sa o_sb o_ip o_in
-}
-
-row chopper_p {
-    well VDD {
-        tap
-        chopper P chx XP XN xg2p xg2n
-        chopper P chf o_f1 o_f2 o_c1 o_c2
-        chopper P chm o_m1 o_m2 o_s1 o_s2
-        chopper P chr o_sa o_sb o_ip o_in
-    }
-}
-
-# ripple-loop low-pass, the two chains side by side and mirrored, their ends at the top
+# ripple-loop low-pass, the two chains side by side and mirrored, their ends at the top, then
+# g2's degeneration and the load resistors, under the spines of the rows above
 row filter {
     lassign $ota_filter_r w l units
     for {set i $units} {$i > 0} {incr i -1} {
@@ -392,6 +379,13 @@ row filter {
     for {set i 1} {$i <= $units} {incr i} {
         res o_RFN$i $w $l [expr {$i == 1 ? "o_in" : $i == $units ? "o_inf" : "-"}] -
     }
+    lassign $g2_degen w l segments
+    for {set i 0} {$i < $segments} {incr i} {
+        res g2_RD$i $w $l [expr {$i == 0 ? "g2_sa" : $i == $segments - 1 ? "g2_sb" : "-"}] -
+    }
+    skip_to $load_r_x
+    res RLP 0.35 $load_r_l LP VDD
+    res RLN 0.35 $load_r_l LN VDD
 }
 
 # g2's x pair in its own wells (ABBA, dummies outside), the pseudo-resistors and the correction pair
@@ -443,23 +437,8 @@ row quad_b {
     fet g2_DQ4 nfet_01v8_lvt [unit $g2_quad] {VSS VSS} {VSS}
 }
 
-# nmos: ota tail, input pair, cascodes, mirrors and output stage
-row nmos {
-    fet o_MNB nfet_01v8 $ota_tail_ref {o_nb VSS} {o_nb}
-    fet o_MNP nfet_01v8 $ota_pk_ref_n {o_pk VSS} {o_nb}
-    fet o_MNK nfet_01v8 $ota_nk_ref {o_nk VSS} {o_nk}
-    fet o_MT nfet_01v8 $ota_tail {*}[fingers o_tail VSS o_nb [lindex $ota_tail 2]]
-    fet o_DM1 nfet_01v8 [unit $ota_input] {VSS VSS} {VSS}
-    fet o_M12 nfet_01v8 [twice $ota_input] {*}[pair o_f1 o_f2 o_tail LP LN [lindex $ota_input 2]]
-    fet o_DM2 nfet_01v8 [unit $ota_input] {VSS VSS} {VSS}
-    fet o_MC3 nfet_01v8 $ota_cas_n {*}[fingers o_o1 o_s1 o_nk [lindex $ota_cas_n 2]]
-    fet o_MC4 nfet_01v8 $ota_cas_n {*}[fingers o_o2 o_s2 o_nk [lindex $ota_cas_n 2]]
-    fet o_M34 nfet_01v8 [twice $ota_mirror] {*}[pair o_m1 o_m2 VSS o_o1 o_o1 [lindex $ota_mirror 2]]
-    fet o_M6 nfet_01v8 $ota_stage2_n {*}[fingers yo VSS o_o2 [lindex $ota_stage2_n 2]]
-}
-
 # pmos on VDD: g2's mirrors and the loads, the loads' reference between their two halves, then
-# the loads' and g2's sinks; the ota's sources and cascodes in the next row
+# the loads' and g2's sinks; the ota's sources and cascodes above the choppers
 row pmos_g2 {
     well VDD {
         tap
@@ -478,6 +457,42 @@ row pmos_g2 {
     fet g2_NF nfet_01v8 [twice $g2_fold] {*}[pair g2_fa g2_fb VSS g2_nb g2_nb [lindex $g2_fold 2]]
 }
 
+# nmos: ota tail, input pair, cascodes, mirrors and output stage
+row nmos {
+    fet o_MNB nfet_01v8 $ota_tail_ref {o_nb VSS} {o_nb}
+    fet o_MNP nfet_01v8 $ota_pk_ref_n {o_pk VSS} {o_nb}
+    fet o_MNK nfet_01v8 $ota_nk_ref {o_nk VSS} {o_nk}
+    fet o_MT nfet_01v8 $ota_tail {*}[fingers o_tail VSS o_nb [lindex $ota_tail 2]]
+    fet o_DM1 nfet_01v8 [unit $ota_input] {VSS VSS} {VSS}
+    fet o_M12 nfet_01v8 [twice $ota_input] {*}[pair o_f1 o_f2 o_tail LP LN [lindex $ota_input 2]]
+    fet o_DM2 nfet_01v8 [unit $ota_input] {VSS VSS} {VSS}
+    fet o_MC3 nfet_01v8 $ota_cas_n {*}[fingers o_o1 o_s1 o_nk [lindex $ota_cas_n 2]]
+    fet o_MC4 nfet_01v8 $ota_cas_n {*}[fingers o_o2 o_s2 o_nk [lindex $ota_cas_n 2]]
+    fet o_M34 nfet_01v8 [twice $ota_mirror] {*}[pair o_m1 o_m2 VSS o_o1 o_o1 [lindex $ota_mirror 2]]
+    fet o_M6 nfet_01v8 $ota_stage2_n {*}[fingers yo VSS o_o2 [lindex $ota_stage2_n 2]]
+}
+
+# chopper switches, each nfet under its pfet, between the ota's nmos and pmos rows so that
+# its chopped nodes stay short
+row chopper_n {
+    skip_to [expr {$well_gap / 2}]
+    tap
+    chopper N chx XP XN xg2p xg2n
+    chopper N chf o_f1 o_f2 o_c1 o_c2
+    chopper N chm o_m1 o_m2 o_s1 o_s2
+    chopper N chr o_sa o_sb o_ip o_in
+}
+
+row chopper_p {
+    well VDD {
+        tap
+        chopper P chx XP XN xg2p xg2n
+        chopper P chf o_f1 o_f2 o_c1 o_c2
+        chopper P chm o_m1 o_m2 o_s1 o_s2
+        chopper P chr o_sa o_sb o_ip o_in
+    }
+}
+
 row pmos_ota {
     well VDD {
         tap
@@ -493,14 +508,8 @@ row pmos_ota {
     }
 }
 
-# resistors: g2 degeneration, loads, ripple pair, divider d, nulling and output
+# resistors: divider d, nulling and output
 row resistors {
-    lassign $g2_degen w l segments
-    for {set i 0} {$i < $segments} {incr i} {
-        res g2_RD$i $w $l [expr {$i == 0 ? "g2_sa" : $i == $segments - 1 ? "g2_sb" : "-"}] -
-    }
-    res RLP 0.35 $load_r_l VDD LP
-    res RLN 0.35 $load_r_l VDD LN
     skip_to $divider_x
     res RD1 0.35 $divider_r_l Y -
     for {set i 2} {$i < 7} {incr i} {
@@ -642,6 +651,31 @@ proc sense_between {order swap} {
     return [linsert $order [expr {max($p, $n)}] {*}$sense]
 }
 
+# where one row's clock tracks meet the other row's signal tracks in a shared channel, the
+# signal side gives up a supply track to stand between them
+proc clock_boundary {lower upper} {
+    global clock_pattern
+    if {![llength $lower] || ![llength $upper]} {
+        return [list $lower $upper]
+    }
+    set below [regexp $clock_pattern [lindex $lower end]]
+    set above [regexp $clock_pattern [lindex $upper 0]]
+    if {$below == $above} {
+        return [list $lower $upper]
+    }
+    set signals [expr {$below ? $upper : $lower}]
+    foreach net {VSS VDD} {
+        if {$net in $signals} {
+            set signals [lsearch -all -inline -exact -not $signals $net]
+            if {$below} {
+                return [list $lower [linsert $signals 0 $net]]
+            }
+            return [list [concat $signals $net] $upper]
+        }
+    }
+    error "no supply track between clock and signal tracks: $lower | $upper"
+}
+
 proc stub {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
@@ -654,13 +688,19 @@ for {set k 0} {$k <= $rows_count} {incr k} {
     set lower [expr {$k > 0 ? [nets_of [pins_of [lindex $rows [expr {$k - 1}]] up]] : {}}]
     set upper [expr {$k < $rows_count ? [nets_of [pins_of [lindex $rows $k] down]] : {}}]
     set y [expr {$base + 0.8}]
+    set orders {}
     foreach side {up down} nets [list $lower $upper] {
         set order [channel_order $side $nets]
         if {$side eq "down" && [lindex $rows $k] in {chopper_n chopper_p}} {
             set order [sense_between $order [expr {[lindex $rows $k] eq "chopper_p"}]]
         }
+        lappend orders $order
+    }
+    set orders [clock_boundary {*}$orders]
+    foreach side {up down} order $orders {
         foreach net $order {
-            set gap [expr {$net in $quiet_nets || $net in $sense_nets ? $track_pitch : 0}]
+            set gap [expr {$net in $quiet_nets || $net in $sense_nets ? $track_pitch :
+                $net in $spread_nets && [lindex $rows $k] ni {chopper_n chopper_p} ? $track_pitch / 2 : 0}]
             set y [expr {$y + $gap}]
             set track_y($k,$side,$net) $y
             set y [expr {$y + $track_pitch + $gap}]
@@ -678,6 +718,15 @@ for {set k 0} {$k <= $rows_count} {incr k} {
     set row_top($r) $base
 }
 set channels_top $base
+
+# the choppers' clock tracks, from the lowest to the channel above the pfet row
+set clock_low 1e9
+foreach key [array names track_y] {
+    if {[regexp $clock_pattern [lindex [split $key ,] 2]]} {
+        set clock_low [expr {min($clock_low, $track_y($key) - 0.5)}]
+    }
+}
+set clock_high [expr {$row_base([lindex $rows [expr {[lsearch -exact $rows chopper_p] + 1}]]) - 1.0}]
 
 set right 0
 foreach r $rows {
@@ -813,44 +862,11 @@ if {$yo_route_y + 1.0 > $row_base(chopper_p) - 17.0} {
     error "no room for the sense capacitors between the chopper rows"
 }
 
-# right of the resistors, and right of the pump spines, which rise past them to the hold rows
 set pump_x [expr {$sense_right + $pump_offset}]
-set cap_x [expr {$pump_x + 12.0}]
-foreach e $elements(resistors) {
-    set cap_x [expr {max($cap_x, [lindex $e 2] + [lindex $e 3] + 4.0)}]
-}
-set cap_y [expr {$row_base(resistors) + 1.0}]
-set cap_right $cap_x
-foreach c $small_caps {
-    lassign $c name size top_net bottom_net
-    lassign $size w l units
-    lassign [cap_cell $w $l] cell s
-    lassign [extent $s] x1 y1 x2 y2
-    lassign [center [lindex [dict get $s mimcapcontact] 0]] px py
-    lassign [lindex [dict get $s via3] 0] vx1 vy1 vx2 vy2
-    set oy [expr {$cap_y + 2.0 - $y1}]
-    for {set u 0} {$u < $units} {incr u} {
-        set ox [expr {$cap_x + $u * ($x2 - $x1 + 1.5) - $x1}]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [q $ox]um [q $oy]um
-        identify ${name}_$u
-        set tx [expr {$ox + $px}]
-        set ty [expr {$oy + $y2 + 1.5}]
-        rect metal4 [expr {$tx - 0.25}] [expr {$oy + $py}] [expr {$tx + 0.25}] [expr {$ty + 0.25}]
-        lappend bars [list metal4 $top_net $tx $ty]
-        set sx [expr {$ox + ($vx1 + $vx2) / 2}]
-        set by [expr {$oy + $y1 - 1.5}]
-        rect metal4 [expr {$sx - 0.25}] [expr {$by - 0.25}] [expr {$sx + 0.25}] [expr {$oy + $vy1 + 0.5}]
-        lappend bars [list metal4 $bottom_net $sx $by]
-        set cap_right [expr {max($cap_right, $ox + $x2)}]
-    }
-    set cap_y [expr {$oy + $y2 + 3.5}]
-}
-set taken [list [list [expr {$cap_x - 0.5}] [expr {$cap_right + 0.5}] $row_base(resistors) $cap_y]]
-lappend taken [list [expr {$chopper_right + 0.5}] [expr {$sense_right + 0.5}] -10.0 $row_base(chopper_p)]
+lappend taken [list [expr {$chopper_right + 0.5}] [expr {$sense_right + 0.5}] $clock_low $row_base(chopper_p)]
 
 # yo carries the ripple triangle, so its spine keeps clear of the pump and sense wiring
-lappend taken [list $chopper_right $cap_x -10.0 1e4 [lsearch -all -inline -not -exact $spine_order yo]]
+lappend taken [list $chopper_right [expr {$pump_x + 12.0}] -10.0 1e4 [lsearch -all -inline -not -exact $spine_order yo]]
 
 # ripple-loop capacitors: one array of 21.5 um units right of the lower rows, the positive side's
 # units on the left and the negative side's on the right, pump units in the lower four rows and
@@ -893,6 +909,41 @@ rect metal3 [expr {$array_left - 0.5}] $sheet_y [expr {$array_right + 0.5}] [exp
 via 3 [expr {$array_left + 1.0}] $array_top
 lappend bars [list metal4 o_nk [expr {$array_left + 1.0}] $array_top]
 
+# right of the resistors, over the array's columns, so that the spines that cross the choppers'
+# rows keep the room between the pump spines and the array on their way to the upper rows
+set cap_x $array_left
+foreach e $elements(resistors) {
+    set cap_x [expr {max($cap_x, [lindex $e 2] + [lindex $e 3] + 4.0)}]
+}
+set cap_y [expr {$row_base(resistors) + 1.0}]
+set cap_right $cap_x
+foreach c $small_caps {
+    lassign $c name size top_net bottom_net
+    lassign $size w l units
+    lassign [cap_cell $w $l] cell s
+    lassign [extent $s] x1 y1 x2 y2
+    lassign [center [lindex [dict get $s mimcapcontact] 0]] px py
+    lassign [lindex [dict get $s via3] 0] vx1 vy1 vx2 vy2
+    set oy [expr {$cap_y + 2.0 - $y1}]
+    for {set u 0} {$u < $units} {incr u} {
+        set ox [expr {$cap_x + $u * ($x2 - $x1 + 1.5) - $x1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [q $ox]um [q $oy]um
+        identify ${name}_$u
+        set tx [expr {$ox + $px}]
+        set ty [expr {$oy + $y2 + 1.5}]
+        rect metal4 [expr {$tx - 0.25}] [expr {$oy + $py}] [expr {$tx + 0.25}] [expr {$ty + 0.25}]
+        lappend bars [list metal4 $top_net $tx $ty]
+        set sx [expr {$ox + ($vx1 + $vx2) / 2}]
+        set by [expr {$oy + $y1 - 1.5}]
+        rect metal4 [expr {$sx - 0.25}] [expr {$by - 0.25}] [expr {$sx + 0.25}] [expr {$oy + $vy1 + 0.5}]
+        lappend bars [list metal4 $bottom_net $sx $by]
+        set cap_right [expr {max($cap_right, $ox + $x2)}]
+    }
+    set cap_y [expr {$oy + $y2 + 3.5}]
+}
+lappend taken [list [expr {$cap_x - 0.5}] [expr {$cap_right + 0.5}] $row_base(resistors) $cap_y]
+
 # spines: one vertical metal3 line for each net that joins more than one track or a capacitor
 foreach key [array names track_x] {
     lassign [split $key ,] k side net
@@ -927,13 +978,13 @@ set spine_limit [expr {$right + 3.0}]
 # chopped nets' spines leave the choppers sideways, to the right, where each pair crosses only
 # the clock spines, both phases of each
 set clock_nets [lsearch -all -inline -regexp $spine_order $clock_pattern]
-lappend taken [list -10.0 [expr {$chopper_right + 0.5}] -10.0 [expr {$row_base(filter) - 1.0}] \
+lappend taken [list -10.0 [expr {$chopper_right + 0.5}] $clock_low $clock_high \
     [concat $clock_nets VDD VSS]]
 # and a chopper's clock spines stand beside its inverters, left of its switches, where the
 # chopped tracks, which leave to the right, do not cross them
 foreach group $chopper_switches {
     lassign $group x1 x2
-    lappend taken [list [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] -10.0 [expr {$row_base(filter) - 1.0}] {VDD VSS}]
+    lappend taken [list [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $clock_low $clock_high {VDD VSS}]
 }
 
 foreach net $spine_order {
@@ -1030,7 +1081,8 @@ foreach key [array names track_x] {
 set yo_low [lindex [lsort -real $yo_low] 0]
 rect metal2 [expr {$yo_route_x - 0.18}] [expr {$yo_route_y - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_route_y + 0.15}]
 rect metal2 [expr {$spine_x(yo) - 0.18}] [expr {$yo_low - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_low + 0.15}]
-rect metal3 [expr {$yo_column - 0.2}] [expr {$yo_route_y - 0.25}] [expr {$yo_column + 0.2}] [expr {$yo_low + 0.25}]
+rect metal3 [expr {$yo_column - 0.2}] [expr {min($yo_route_y, $yo_low) - 0.25}] [expr {$yo_column + 0.2}] \
+    [expr {max($yo_route_y, $yo_low) + 0.25}]
 via 2 $yo_column $yo_route_y
 via 2 $yo_column $yo_low
 
