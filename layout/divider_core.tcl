@@ -72,9 +72,9 @@ set quiet_clear 2.7
 set switch_clear 6.0
 
 # the wiring of the ota's chopped nodes and of the loads sets the divider loop's phase margin,
-# so their tracks stand half a track off their neighbours; not in the chopper channels, where
-# the wider tracks tip the chopped pairs' balance under the clock spines
-set spread_nets {o_f1 o_f2 o_c1 o_c2 o_m1 o_m2 o_s1 o_s2 LP LN}
+# so their tracks stand half a track off their neighbours; g2's chopped pairs take the same
+# spacing, which keeps every chopped pair's balance under the clock spines
+set spread_nets {XP XN xg2p xg2n o_f1 o_f2 o_c1 o_c2 o_m1 o_m2 o_s1 o_s2 LP LN}
 
 # CHOP and the two phases of each chopper
 set clock_pattern {^CHOP$|_chb?$}
@@ -700,7 +700,7 @@ for {set k 0} {$k <= $rows_count} {incr k} {
     foreach side {up down} order $orders {
         foreach net $order {
             set gap [expr {$net in $quiet_nets || $net in $sense_nets ? $track_pitch :
-                $net in $spread_nets && [lindex $rows $k] ni {chopper_n chopper_p} ? $track_pitch / 2 : 0}]
+                $net in $spread_nets ? $track_pitch / 2 : 0}]
             set y [expr {$y + $gap}]
             set track_y($k,$side,$net) $y
             set y [expr {$y + $track_pitch + $gap}]
