@@ -71,10 +71,9 @@ set sense_nets {o_sa o_sb}
 set quiet_clear 2.7
 set switch_clear 6.0
 
-# the wiring of the ota's chopped nodes and of the loads sets the divider loop's phase margin,
-# so their tracks stand half a track off their neighbours; g2's chopped pairs take the same
-# spacing, which keeps every chopped pair's balance under the clock spines
-set spread_nets {XP XN xg2p xg2n o_f1 o_f2 o_c1 o_c2 o_m1 o_m2 o_s1 o_s2 LP LN}
+# the loads' wiring costs the divider loop the most phase per fF, so their tracks stand half a
+# track off their neighbours
+set spread_nets {LP LN}
 
 # CHOP and the two phases of each chopper
 set clock_pattern {^CHOP$|_chb?$}
@@ -83,8 +82,10 @@ set well_gap    2.0
 set divider_x    56
 set load_r_x     51.6
 
-# the pump spines stand off the sense capacitors, between them and the capacitor array
+# the pump spines stand off the sense capacitors, between them and the capacitor array, past a
+# lane where the chopped pairs' spines rise beside the choppers
 set pump_offset 6.0
+set chopped_lane 21.0
 set pump_corridor 50.0
 
 # the sense links stand this far apart, each with its capacitor on its far side
@@ -565,9 +566,10 @@ for {set i 1} {$i < [lindex $ota_filter_r 2]} {incr i} {
 }
 
 # nets in the order in which their spines are set, each near the middle of its pins
-# the chopped pairs first, side by side, so that they take the places beside the choppers
+# the chopped pairs first, side by side, the ota's before g2's, so that they take the places
+# beside the choppers
 set spine_order {
-    o_ip o_in o_sa o_sb XP XN xg2p xg2n o_f1 o_f2 o_c1 o_c2 o_s1 o_s2 o_m1 o_m2
+    o_ip o_in o_sa o_sb o_f1 o_f2 o_c1 o_c2 o_s1 o_s2 o_m1 o_m2 XP XN xg2p xg2n
     chx_ch chx_chb chf_ch chf_chb chm_ch chm_chb chr_ch chr_chb
     LP LN VDD VSS CHOP IBG g2_nb g2_sa g2_sb g2_fa g2_fb
     qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_o1 o_o2
@@ -862,7 +864,7 @@ if {$yo_route_y + 1.0 > $row_base(chopper_p) - 17.0} {
     error "no room for the sense capacitors between the chopper rows"
 }
 
-set pump_x [expr {$sense_right + $pump_offset}]
+set pump_x [expr {$sense_right + $pump_offset + $chopped_lane}]
 lappend taken [list [expr {$chopper_right + 0.5}] [expr {$sense_right + 0.5}] $clock_low $row_base(chopper_p)]
 
 # yo carries the ripple triangle, so its spine keeps clear of the pump and sense wiring
@@ -1069,26 +1071,15 @@ foreach b $bars {
     lappend spine_y($net) $y
 }
 
-# yo to CS1 down the right of the array, from yo's lowest track
-set yo_column [expr {$array_right + 6.0}]
-set yo_low {}
-foreach key [array names track_x] {
-    lassign [split $key ,] k side net
-    if {$net eq "yo"} {
-        lappend yo_low $track_y($k,$side,$net)
-    }
-}
-set yo_low [lindex [lsort -real $yo_low] 0]
-rect metal2 [expr {$yo_route_x - 0.18}] [expr {$yo_route_y - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_route_y + 0.15}]
-rect metal2 [expr {$spine_x(yo) - 0.18}] [expr {$yo_low - 0.15}] [expr {$yo_column + 0.18}] [expr {$yo_low + 0.15}]
-rect metal3 [expr {$yo_column - 0.2}] [expr {min($yo_route_y, $yo_low) - 0.25}] [expr {$yo_column + 0.2}] \
-    [expr {max($yo_route_y, $yo_low) + 0.25}]
-via 2 $yo_column $yo_route_y
-via 2 $yo_column $yo_low
+# yo to CS1 on m2 straight across to yo's spine, which rises past the sense capacitors
+rect metal2 [expr {min($yo_route_x, $spine_x(yo)) - 0.18}] [expr {$yo_route_y - 0.15}] \
+    [expr {max($yo_route_x, $spine_x(yo)) + 0.18}] [expr {$yo_route_y + 0.15}]
+via 2 $spine_x(yo) $yo_route_y
+lappend spine_y(yo) $yo_route_y
 
 # guard ring, the block's one substrate tie, on VSS
 set ring_x1 -4.0
-set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $array_right + 4.0, $yo_column + 3.0)}]
+set ring_x2 [expr {max($right + 4.0, $cap_right + 4.0, $array_right + 4.0)}]
 set ring_y1 -3.0
 set ring_y2 [expr {max($channels_top, $array_top, $cap_y) + 2.0}]
 lappend spine_y(VSS) [expr {$ring_y1 + 0.3}]
