@@ -71,6 +71,12 @@ set sense_nets {o_sa o_sb}
 set quiet_clear 2.7
 set switch_clear 6.0
 
+# yo beside the tail's bias feeds the output back into the tail current, and LP beside LN
+# couples the loads across; both cost the divider loop phase at the fast crossing, so the
+# second spine of each pair stands off the first
+set spines_apart {yo o_nb LP LN}
+set apart_clear 4.0
+
 # the loads' wiring costs the divider loop the most phase per fF, so their tracks stand half a
 # track off their neighbours
 set spread_nets {LP LN}
@@ -567,9 +573,9 @@ for {set i 1} {$i < [lindex $ota_filter_r 2]} {incr i} {
 
 # nets in the order in which their spines are set, each near the middle of its pins
 # the chopped pairs first, side by side, the ota's before g2's, so that they take the places
-# beside the choppers
+# beside the choppers; the ota's mirrored about the middle, so that f1 and f2 lie apart
 set spine_order {
-    o_ip o_in o_sa o_sb o_f1 o_f2 o_c1 o_c2 o_s1 o_s2 o_m1 o_m2 XP XN xg2p xg2n
+    o_ip o_in o_sa o_sb o_f1 o_c1 o_s1 o_m1 o_m2 o_s2 o_c2 o_f2 XP XN xg2p xg2n
     chx_ch chx_chb chf_ch chf_chb chm_ch chm_chb chr_ch chr_chb
     LP LN VDD VSS CHOP IBG g2_nb g2_sa g2_sb g2_fa g2_fb
     qp VCMY lg nl IBO Y yo o_nb o_nk o_pk o_tail o_o1 o_o2
@@ -1038,6 +1044,11 @@ foreach net $spine_order {
     }
     set clear [expr {$net in $quiet_nets ? $quiet_clear : 0.2}]
     lappend taken [list [expr {$x - $clear}] [expr {$x + $clear}] $y1 $y2]
+
+    if {[dict exists $spines_apart $net]} {
+        lappend taken [list [expr {$x - $apart_clear}] [expr {$x + $apart_clear}] $y1 $y2 \
+            [lsearch -all -inline -not -exact $spine_order [dict get $spines_apart $net]]]
+    }
     set spine_x($net) $x
     set spine_y($net) {}
 }
