@@ -6,8 +6,8 @@
 * the folding sources are long, because a cascode under them leaves no headroom
 * for the folded cascodes at 1.62 V and 0 C
 XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPF1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPF2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPF1 f1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=9 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPF2 f2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=9 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMPS OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPN nb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPK nk IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,6 +53,8 @@ XCC z OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * through XCS1 and demodulated by XCHR, is pumped onto XCI1/XCI2, and the pair
 * XMR1/XMR2 returns a correction current to the inputs, ahead of the gain of the
 * first stage, so the folded branch never carries it
+* sense caps well above the wiring on sa and sb, which CHOP swaps between
+* the pump nodes as a leak across the integrator
 XCS1 OUT sa sky130_fd_pr__cap_mim_m3_1 w=1.6 l=6.4
 XCS2 VSS sb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=6.4
 XCHR VDD VSS CHOP sa sb ip in chopper

@@ -889,7 +889,11 @@ The power bench prints each block's current against the specification's budget. 
 is over its 50 uA because G1's and G2's quad currents (about 56 uA at each load) flow from VDD
 through the divider's loads, so G1's standing current counts in divider_core, and because the
 tails were raised to give the signal current I_FS of at least 25 nA at ss_hot that row 5 needs.
-The squarer and the bias stay under their budgets.
+The squarer and the bias stay under their budgets. With the OTA's output stage doubled for row 3
+("Row 3 with the ripple loop held") the supply current at tt, Idc = 10 uA and vs = 500 mV is
+253.3 uA without the photocurrent, against about 170 uA: bias 20.6, ambient_tia 35.0, squarer
+24.3 and divider_core 173.3 uA (``signoff sim signoff/snr_estimator.toml power --corner tt``,
+schematic). The item stands in ``signoff/pending`` (supply_budget).
 
 Whole circuit on the redrawn core
 ---------------------------------
@@ -1000,8 +1004,8 @@ pump nodes the same way: ``divider_ac``, ``divider_loop``, ``core_loop``, ``squa
 The crossover at 2 uA goes with I_FS·gm1·R_L/Cc, and most of the 2.9 times between ss_hot and
 ff_cold is G2's gain through its quads' overdrive, which the loop sees and the law does not. The
 top crossover's phase is set mostly by the load nodes' pole (near 13 MHz, the input pair's gate
-capacitance on the load nodes) and by the OTA's folding node. Attempts, all on the schematic with
-the pumps held (``signoff sim`` of ``divider_ac`` and ``divider_loop``):
+capacitance on the load nodes) and by the OTA's folding node. Attempts, on the schematic with the
+pumps held (``signoff sim`` of ``divider_ac`` and ``divider_loop``) unless the drawn core is named:
 
 1. The Miller capacitor from 32 by 32 to 25 by 25 um alone: row 3 54.1 kHz at ss_hot and 156.6 at
    ff_cold, but the fast crossing (ff_cold, 100 uA) fell from 74.2 to 50.4 degrees at 8.3 MHz,
@@ -1015,9 +1019,43 @@ the pumps held (``signoff sim`` of ``divider_ac`` and ``divider_loop``):
    samples) to 9.24% of full scale; with 10/0.5 um row 5 reads 4.99% there (5.25% before), so 10/0.5
    um is kept.
 
-The third attempt is the design. The drawn core carries the same sizes (the layout script's
-Miller capacitor, output stage and input pair), and its own configuration judges ``core_bw`` and
-``core_pm`` on the extracted netlist at every corner.
+The drawn core with those sizes (``signoff run signoff/divider_core.toml``) met ``core_bw`` at
+every corner (52.8 kHz at ss_hot) but read ``core_pm`` 47.8 degrees at ff_cold and 100 uA against
+62.5 on the schematic. A scratch copy of ``divider_loop`` with the extracted wiring capacitance of
+each group of nodes added to the schematic (ff_cold, 100 uA) gave the cost of each: the folding and
+demodulated nodes f1, f2, c1 and c2 (84 to 96 fF each) 5.9 degrees, the load nodes (63 and 72 fF)
+5.1, the mirror's chopped nodes m1, m2, s1 and s2 2.5, yo 1.6, the rest less than 0.5 each, and
+14.0 degrees for all together. The folding nodes' pole is the folded cascode's gm over their
+capacitance.
+
+4. The nulling resistor from 20 to 26 um (18 to 24 kOhm), a Miller zero nearer the crossover: 63.4
+   degrees on the schematic, 47.4 on the drawn core. Not kept.
+5. The folded cascodes at 32/1 um in place of 64/2, a quarter of the capacitance: 78.7 degrees on the
+   schematic and 62.0 with the wiring added, but row 5 at ss_hot (30 samples) read 8.98% of full
+   scale. Not kept.
+6. The folding sources at 12 fingers (15 uA, 6.25 uA in each cascode) in place of 9: 75.0 degrees
+   on the schematic and 62.2 with the wiring, but row 5 at ss_hot read 8.66%. Not kept.
+7. The folding sources at 10 fingers (12.5 uA, 3.75 uA in each cascode): 55.3 degrees with the
+   wiring on the schematic, row 5 at ss_hot 5.67%, and on the drawn core ``core_pm`` 55.0 degrees at
+   ff_cold and 100 uA (SIGNOFF PASS for divider_core). But every chopped transient took about twice
+   as long (the start-up bench at tt 4.4 minutes against 2.2 with 9 fingers, ``signoff sim``), and
+   the CI run took 376 CPU-minutes and 60 minutes on 8 cores against 180 and 30. Not kept.
+8. The layout reordered with the folding sources back at 9 fingers: the chopper rows between the
+   OTA's nmos and pmos rows, the load and degeneration resistors in the filter row, the small
+   capacitors over the array's columns, and the chopped pairs' spines in a lane between the sense
+   capacitors and the pump spines, the OTA's pairs nearest the choppers. The wiring of f1, f2, c1
+   and c2 fell from 82 to 102 fF to 50 to 70 fF, of m1, m2, s1 and s2 from 51 to 63 fF to 31 to 38
+   fF, of yo from 175 to 141 fF, and of the load nodes from 63 and 72 fF to 56 and 65 fF. The core
+   grew from 70,977 to 84,541 um². ``signoff run signoff/divider_core.toml`` ends SIGNOFF PASS with
+   ``core_pm`` 53.5 degrees at ff_cold and 100 uA and ``core_bw`` 52.7 kHz at ss_hot, 66.9 at
+   ss_cold, 86.0 at tt and 150.2 at ff_cold. This is the design.
+
+At the fast crossing of transistors against passives (ff, 0 C, 1.98 V, res high, cap low) the drawn
+core reads 44.1 degrees at 100 uA (``make crossing-core``), against 49.9 on the core before these
+changes. Removing the extracted parasitics group by group on that netlist, the load nodes' wiring
+is worth about 5.5 degrees, f1, f2, c1 and c2 3.9, yo 1.9, and the 24.6 fF between Y and qp, the
+fringe of the feedforward capacitor, 1.9. The item stays in ``signoff/pending``
+(crossing_divider_pm).
 
 Chopped settling of the divider
 -------------------------------
@@ -1036,11 +1074,93 @@ response at 100 uA read 33% of the peak at ss_hot and 39% at ff_cold: at that si
 loop's correction overshoots after a dip of 124 mV at ss_hot, and the peak grows faster than the
 step (2.3, 9.6 and 89 mV at tt for 10, 20 and 50 nA·Idc/2 uA), so the run was out of the loop's
 linear range. The bench now steps 10 nA·Idc/2 uA, 28% of the loads' full-scale current and still
-several times the three-sigma offset that the ripple loop nulls. At 2 uA the period means return
-without an opposite lobe (``ring_pct`` at most 0.004%, 2 to 9 us into the band). At 100 uA the
-divider loop's own settling (near 9 MHz) is inside one CHOP period, so the period means show a
-one-period kick followed by a monotone tail of the opposite sign from the ripple integrator (6.0%
-of the peak at tt, 12.8% at ss_hot, 16.5% at ss_cold), which the first form of the figure, the
-largest opposite deviation, read as ringing. The figure now counts only the growth of the opposite
-lobe after its first period, and reads 0 to 0.19% at every corner and both levels
-(``signoff sim signoff/snr_estimator.toml divider_settle``, schematic).
+several times the three-sigma offset that the ripple loop nulls. With the first sense capacitors,
+at 100 uA the divider loop's own settling (near 9 MHz) lay inside one CHOP period, so the period
+means showed a one-period kick followed by a monotone tail of the opposite sign from the ripple
+integrator (6.0% of the peak at tt, 12.8% at ss_hot, 16.5% at ss_cold), which the first form of the
+figure, the largest opposite deviation, read as ringing. The figure now counts only the growth of
+the opposite lobe after its first period. With the larger sense capacitors (below) the tail is at
+most 0.03% of the peak at 100 uA and 5.1% at ff_cold and 2 uA, ``ring_pct`` at most 1.6% at every
+corner and both levels, and y is inside the band 2 to 9 us after the step (``signoff sim
+signoff/snr_estimator.toml divider_settle``, schematic).
+
+Ripple integrator leak through the sense nodes
+----------------------------------------------
+
+The sense chopper XCHR swaps sa and sb between the pump nodes ip and in at every CHOP edge, so each
+capacitance on a sense node moves charge between the pumps once a half period, and the capacitance
+between sa and sb four times that: a switched-capacitor leak across the integrator. On the redrawn
+core of the whole-circuit run the sense nets carried 44.3 and 42.2 fF of wiring, 13.7 fF of it
+between them and 3.6 fF from sa into ipf, past the low-pass, against sense capacitors of about
+5 fF. The duty rows ``offset_duty49`` and ``offset_duty51`` read 9.78 and 9.23% of full scale at tt
+on the drawn core (three sigma of 30 samples) against 6. Attempt 1, four times the sense capacitors
+on that layout, is in "Whole circuit on the redrawn core".
+
+Attempt 2: each sense capacitor now sits right of the sense chopper on a short link of its own from
+its two switch tracks, the links 4.8 um apart and mirrored, with no pump wire beside them, and in
+both chopper channels the sense tracks lie between the two pump tracks, in opposite orders, so that
+each sense net runs beside ip once and beside in once. ``make sense-coupling`` (extracted) prints
+each sense net's capacitance into ip, in, ipf and inf and the difference within each pair, as
+``pump_coupling`` does for the clocks: sa 1.39 fF into ip and 2.50 into in, sb 1.79 and 2.22,
+nothing into ipf or inf; 11.6 and 11.5 fF of wiring on the sense nets in all, 1.16 fF between them
+(sums read from the extracted netlist). The couplings into ip and in are not yet equal: 1.10 fF
+apart on sa and 0.43 fF on sb, with in the larger on both, so the part that the track order does
+not set lies elsewhere on the pump wiring and is still to be found. The duty rows on the drawn core (``signoff sim`` of the
+configuration written by ``scripts/extracted_config.tcl``, tt, 30 samples) read 5.14% at 49% and
+6.01% at 51%.
+
+Attempt 3: the sense capacitors at 1.6 by 6.4 um in place of 1.6 by 1.6, four times the sense
+charge against the same wiring (a 3.2 by 3.2 um square left no room for the chopped pairs' spines).
+With the pump nodes now held in ``divider_loop``, the stronger ripple loop no longer reads as a
+loss of divider loop gain, which had stopped attempt 1. The duty rows on the drawn core read 3.57%
+at 49% and 4.10% at 51%, on the layout before the rows were reordered for the fast crossing
+("Row 3 with the ripple loop held", attempt 8); the duty rows have not been run on the reordered
+layout, whose sense nets carry 13.0 and 12.9 fF of wiring with 1.39 and 2.50 fF from sa into ip
+and in and 1.71 and 2.22 fF from sb (``make sense-coupling``). ``divider_settle`` lost the
+ripple integrator's tail at 100 uA (at most 0.03% of the peak at every corner, against 16.5%
+before), and row 5 at ss_hot read 5.03% on the schematic.
+
+The first runs of the duty rows on the drawn core stopped at the first time point: the offset
+benches print the pump hold's gate and the pump difference from ``benches/offset.inc``, which
+names the core's inner nets by their schematic names, and ``scripts/extracted_config.tcl`` renamed
+only the decks that name them themselves. It now writes renamed copies of included files too, and
+points the copied decks at them.
+
+Start state of the transient benches
+------------------------------------
+
+The offset, duty and start-up benches start their transients from an operating point that
+ngspice reaches only through its transient fallback, so each now prints at its first time point
+the pump hold's gate (``hold_start_v``) and the pump difference (``pump_start_mv``). From the CI run
+of revision 744e850 (schematic, 30 samples at each corner; the duty benches and the first transient
+of ``startup_samples`` share the offset bench's seeds and start states at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold asserted (pumps at nk)
+     - Hold released
+     - Hold gate between the levels
+   * - tt
+     - 19, pump difference 0
+     - 6, -3.4 to 0 mV
+     - 5 at 0.72 to 0.75 V, -10.5 to 4.7 mV
+   * - ss_cold
+     - 16
+     - 7, -5.2 to 0 mV
+     - 7 at 0.65 to 1.25 V, -12.6 to 4.1 mV
+   * - ss_hot
+     - 19
+     - 3, -2.2 to 0 mV
+     - 8 at 0.29 to 0.71 V, -11.8 to 9.1 mV
+   * - ff_cold
+     - 19
+     - 7, -2.0 to 0 mV
+     - 4 at 0.78 to 0.79 V, -7.9 to 0 mV
+
+Most samples start with y at a rail and the pumps held at zero, as at power-up. The rest start
+with the hold gate partly on, because in the operating point the hold probe's input sits near its
+threshold and its delay capacitor has no time to act, and their pumps start up to 12.6 mV apart.
+Every sample then settles: ``startup_samples`` compares each sample's output after a supply ramp
+with the same sample started from this operating point, within 1 dB at every corner.

@@ -287,7 +287,8 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - blocks the project's duty rows on the drawn core
      - Each sense capacitor on a short link of its own beside the sense chopper, the links apart
        and mirrored, and the sense tracks between the two pump tracks in both chopper channels in
-       opposite orders: 11.6 and 11.5 fF of wiring, 1.16 fF between them, nothing into ipf or inf.
+       opposite orders: 11.6 and 11.5 fF of wiring, 1.16 fF between them, nothing into ipf or inf,
+       but 1.10 fF more into in than into ip on sa (0.43 fF on sb), not yet equal.
        Then sense capacitors of 1.6 by 6.4 um in place of 1.6 by 1.6 (four times the sense charge).
      - ``sense_coupling`` (``make sense-coupling``, extracted, beside ``pump_coupling``);
        offset_duty49 and offset_duty51 on the drawn core (design notes, "Ripple integrator leak
@@ -310,7 +311,8 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        only by its transient fallback, at every corner.
      - results may depend on the solver's path
      - Each prints at its first time point the pump hold's gate (``hold_start_v``) and the pump
-       difference (``pump_start_mv``); the design notes give what the runs start from.
+       difference (``pump_start_mv``). At each corner 16 to 19 of 30 samples start with the hold
+       asserted and 4 to 8 with its gate between the levels and the pumps up to 12.6 mV apart.
      - offset, offset_duty49, offset_duty51 and startup_samples (design notes, "Start state of
        the transient benches")
    * - DR41
@@ -331,4 +333,6 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        and an input pair of 10/0.5 um (design notes, "Row 3 with the ripple loop held"); the
        chopped step of static current at the loads shows the running loop settling.
      - divider_bw at every corner; core_bw and core_pm on the drawn core in
-       ``signoff/divider_core.toml``; ``divider_settle`` at 2 and 100 uA at every corner
+       ``signoff/divider_core.toml`` (52.7 kHz at ss_hot, 53.5 degrees at ff_cold and 100 uA);
+       ``divider_settle`` at 2 and 100 uA at every corner; the fast crossing on the drawn core
+       reads 44.1 degrees (``make crossing-core``, ``signoff/pending``, crossing_divider_pm)

@@ -28,7 +28,7 @@ set feedforward_c {16 16 1}
 set output_r      {1 2}
 
 set ota_bias      {4 2 2}
-set ota_fold_p    {4 2 10}
+set ota_fold_p    {4 2 9}
 set ota_stage2_p  {4 2 12}
 set ota_tail_p    {4 2 1}
 set ota_cas_ref_p {2 2 1}

@@ -81,8 +81,8 @@ to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the 
 
 On the drawn divider core. `make signoff-extracted` runs the same configuration with
 divider_core's layout key, so that the core is its extracted netlist in every row and the other
-blocks are schematics. Its run on revision cac5b96 (2026-12-24, outside CI) meets every
-locked row at every corner, and both planted circuit faults fail their rows there as well:
+blocks are schematics. Its last run, on revision cac5b96 (2026-12-24, outside CI), met every
+locked row at every corner, and both planted circuit faults failed their rows there as well:
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -97,31 +97,35 @@ locked row at every corner, and both planted circuit faults fail their rows ther
 | start-up | startup_samples.error_db, 30 samples | at most 1 dB | 0.14 dB | ss_hot |
 | own | offset_duty49 and offset_duty51, 3 sigma of 30 samples | at most 6% | 9.78% | tt, 49% duty |
 
-The two duty rows of the project's own are missed there, and the run takes about 300
+The two duty rows of the project's own were missed there, and the run takes about 300
 CPU-minutes, more than CI's whole budget, so the configuration in CI keeps divider_core's
-schematic; both stand in `signoff/pending` (extracted_core_rows). The first run on the redrawn core
-had missed row 5 by far (23 to 36% of full scale), because the layout script set clock spines
-beside the spines of chopped nodes; the script now keeps them apart, and the figure
-`chopped_coupling` (`make chopped-coupling`) prints each clock's imbalance into each chopped pair,
-at most 65 aF (design notes, "Whole circuit on the redrawn core"; design review, DR36).
+schematic; both stand in `signoff/pending` (extracted_core_rows). That whole run has not been
+repeated on the present core. Since then the core was redrawn three times: the ripple loop's sense
+nodes apart and with four times the sense capacitance, after which the duty rows alone read 3.57
+and 4.10% at tt on the drawn core (30 samples); the OTA resized for row 3; and the rows reordered
+for shorter wiring on the OTA's folding nodes. On the present core its own configuration meets row
+2 (53.5 deg at ff_cold and 100 uA) and row 3 (52.7 kHz at ss_hot) at every corner, while the
+fast crossing reads 44.1 deg (`make crossing-core`, in `signoff/pending`). The clock figures are
+12.8 aF into the pump pairs (`make pump-coupling`) and 71.7 aF into the chopped pairs (`make
+chopped-coupling`) at most (design notes, "Row 3 with the ripple loop held", "Ripple integrator
+leak through the sense nodes"; design review, DR36 to DR42).
 
-The supply current at tt, Idc = 10 uA and vs = 500 mV is 242 uA without the photocurrent, against
-the specification's budget of about 170 uA. The power bench prints each block's current beside its
-budget as `BLOCK_amps_ua`, `BLOCK_budget_ua` and `BLOCK_over_ua` (`signoff sim
-signoff/snr_estimator.toml power --corner tt`, schematic):
+The supply current at tt, Idc = 10 uA and vs = 500 mV is 253 uA without the photocurrent, against
+the specification's budget of about 170 uA, and stands in `signoff/pending` (supply_budget). The
+power bench prints each block's current beside its budget as `BLOCK_amps_ua`, `BLOCK_budget_ua`
+and `BLOCK_over_ua` (`signoff sim signoff/snr_estimator.toml power --corner tt` on revision
+744e850, schematic):
 
 | Block | Current | Budget |
 |---|---|---|
 | bias, with the passive averager | 20.6 uA | 30 uA |
 | ambient_tia, without the photocurrent | 35.0 uA | 40 uA |
 | squarer | 24.3 uA | 50 uA |
-| divider_core | 161.7 uA | 50 uA |
+| divider_core | 173.3 uA | 50 uA |
 
 G1's quad current flows from VDD through the divider's loads, so it counts in divider_core, and the
-squarer and the divider together draw 186 uA against their 100 uA. These block figures are from
-the first divider core; with the strong-inversion loads the whole circuit takes 442 uW at tt
-(power, schematic). The redrawn divider core measures 66,964 um² (`signoff run
-signoff/divider_core.toml`).
+divider's OTA carries 15 uA in its output stage, doubled for row 3. The drawn divider core measures
+84,541 um² (`signoff run signoff/divider_core.toml`).
 
 ![law over the ambient current](doc/plots/law_idc.png)
 
@@ -134,14 +138,14 @@ plot shows the drawn divider core.
 
 The output noise at Idc = 10 uA and vs = 100 mV is an estimate from .noise with CHOP held in
 each phase, since ngspice has no periodic noise analysis (`make noise`, schematic, not part of the
-sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 210% of the output at tt
-and 338% at ss_hot, and 69% and 109% without flicker noise, against the 20% aimed at. A running
+sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 252% of the output at tt
+and 371% at ss_hot, and 96% and 126% without flicker noise, against the 20% aimed at. A running
 chopper moves the flicker noise of the chopped devices out of the band, which held phases cannot
 show, but it leaves the white noise of the divider's loads and the Gilbert quads. The bench prints
-the white noise of each device class beside the signal, and at tt (`signoff sim` of the noise bench,
-schematic) the load sources give 0.90 mV and the eight quad devices 1.04 mV against 2.14 mV of
-output with CHOP high. The item stands in `signoff/pending` (design notes, "Output noise at 10 uA
-and 100 mV").
+the white noise of each device class beside the signal, and at tt the load sources give 0.83 mV and
+the eight quad devices 1.04 mV against 2.12 mV of output. The item stands in `signoff/pending`
+(design notes, "Output noise at 10 uA and 100 mV"). The plot below is from an earlier run of the
+bench, before the divider's OTA was resized for row 3.
 
 ![output noise density](doc/plots/noise.png)
 
@@ -182,7 +186,9 @@ Other targets:
 | `make sweep-tia-offset` | the converter's offset over 30 mismatch samples at each corner |
 | `make sweep-clock-coupling` | the output change for 1 fF from each ripple-demodulator clock phase into each pump node, at tt and ss_hot |
 | `make pump-coupling` | the extracted divider core's capacitance from each clock net into each pump net, and each clock net's imbalance |
+| `make sense-coupling` | the extracted capacitance from the ripple loop's sense nets into each pump net, and each sense net's imbalance between ip and in |
 | `make chopped-coupling` | the same for the chopped pairs around the divider core's four choppers |
+| `make crossing-core` | the drawn core's own loop and bandwidth benches on its extracted netlist at slow_crossing and fast_crossing (`benches/crossings_core.toml`) |
 | `make signoff-extracted` | the estimator's configuration with divider_core's layout key, run whole (outside CI: about 300 CPU-minutes) |
 | `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
 | `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
