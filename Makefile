@@ -129,10 +129,11 @@ crossing-divider:
 	tclsh scripts/sweep.tcl crossing_divider_loop $(CROSSINGS) divider_loop --corner $(CROSSING_CORNERS) --at idc=2u,100u
 	tclsh scripts/sweep.tcl crossing_divider_ac $(CROSSINGS) divider_ac --corner $(CROSSING_CORNERS)
 
-# the drawn core's loop and bandwidth at the two crossings, on its extracted netlist
+# the whole estimator's loop and bandwidth on the drawn core at the crossings; the bandwidth
+# also at both temperatures and supplies, as its row
 crossing-core: layout
-	-tclsh scripts/sweep.tcl crossing_core_loop benches/crossings_core.toml core_loop --corner slow_crossing,fast_crossing --at idc=2u,100u
-	-tclsh scripts/sweep.tcl crossing_core_ac benches/crossings_core.toml divider_ac --corner slow_crossing,fast_crossing
+	-tclsh scripts/sweep.tcl crossing_core_loop benches/crossings_core.toml core_loop --corner $(CROSSING_CORNERS) --at idc=2u,100u
+	-tclsh scripts/sweep.tcl crossing_core_ac benches/crossings_core.toml core_ac --corner $(CROSSING_CORNERS) --at temp=0,85 --at vdd=1.62,1.98
 
 crossing-function:
 	tclsh scripts/sweep.tcl crossing_function $(CROSSINGS) function --corner $(CROSSING_CORNERS)

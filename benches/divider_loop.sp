@@ -1,55 +1,38 @@
-divider loop gain by double injection at the ota output, in each chop phase
-.include divider_stimulus.inc
-.param vac=0 iac=0
-
-* the g1 stand-in is chopped as g1's x port is
-XCHN vdd 0 chop np nn lp ln chopper
-
-Xdut vdd 0 xp xn lp ln chop vcmy ibg ibo y divider_core
-Xavg 0 y vcmy avp avn averager
-CAP avp 0 1p
-CAN avn 0 1p
-
-* break across the 1 kOhm resistor between the ota output yo and its load y;
-* the source sets y - yo, so the resistor carries none of the measured current
-Vinj y xdut.yo dc 0 ac {vac}
-Iinj 0 y dc 0 ac {iac}
-
-* wire loads as in the top level
-Cwlp lp 0 25f
-Cwln ln 0 25f
-Cwxp xp 0 30f
-Cwxn xn 0 30f
-Cwy y 0 30f
-Cwcmy vcmy 0 60f
+divider loop gain by double injection at the ota output in the whole estimator, in each chop phase
+.include estimator.inc
+.param vs=0 toneac=0 vdiff=0.354 vac=0 iac=0
 
 * the ripple loop's pump nodes are held for the small signal, because with CHOP held
 * its correction pair closes a local loop around the ota that lowers the reference gain
-Cholp xdut.xota.ip 0 1
-Choln xdut.xota.in 0 1
-Rhold xdut.xota.ip xdut.xota.in 1meg
+Cholp xdut.xdivider.xota.ip 0 1
+Choln xdut.xdivider.xota.in 0 1
+Rhold xdut.xdivider.xota.ip xdut.xdivider.xota.in 1meg
+
+* break across the 1 kOhm resistor between the ota output yo and its load y;
+* the source sets y - yo, so the resistor carries none of the measured current
+Vinj xdut.y xdut.xdivider.yo dc 0 ac {vac}
+Iinj 0 xdut.y dc 0 ac {iac}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level 1 0
-  if $level = 1
-    alterparam chopv={vdd}
-    set phase = high
+foreach phase 1 0
+  if $phase = 1
+    set phase_name = high
   else
-    alterparam chopv=0
-    set phase = low
+    set phase_name = low
   end
+  alterparam chop_start = $phase
   alterparam vac=1
   alterparam iac=0
   reset
   op
-  let yv = v(y)-v(vcmy)
+  let yv = v(xdut.y) - v(xdut.vcmy)
   print yv
   ac dec 40 100 1g
-  let vx = v(xdut.yo)
-  let vy = v(y)
+  let vx = v(xdut.xdivider.yo)
+  let vy = v(xdut.y)
   set voltage_plot = $curplot
   alterparam vac=0
   alterparam iac=1
@@ -58,7 +41,7 @@ foreach level 1 0
   let ix = i(vinj)
   let vx = {$voltage_plot}.vx
   let vy = {$voltage_plot}.vy
-  wrdata dinj_{$phase}.txt real(vx) imag(vx) real(vy) imag(vy) real(ix) imag(ix)
+  wrdata dinj_{$phase_name}.txt real(vx) imag(vx) real(vy) imag(vy) real(ix) imag(ix)
   destroy all
 end
 .endc

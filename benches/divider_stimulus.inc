@@ -2,7 +2,8 @@
 .param idc=2u
 .param b=0.25 rf=12k x={b*rf*idc}
 * num puts y at about half of full scale for x = 6 mV
-.param num=15n ig1=28u numstep=0 tnum=10u numac=0
+* ig1 is g1's quad current on each load at tt
+.param num=15n ig1=24u numstep=0 tnum=10u numac=0
 .param vcmy={0.62*vdd} chopv={vdd} clocked=0 duty=0.5 fchop=450k
 
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * sources and loads around the estimator
-.param idc=2u vs=0.5 fchop=450k duty=0.5 ftone=1meg chop_start=0 ramp=0 vdiff=0
+.param idc=2u vs=0.5 fchop=450k duty=0.5 ftone=1meg chop_start=0 ramp=0 vdiff=0 toneac=0.5
 
 * ramp = 1 brings the supply up from zero in 20 us and keeps the photodiode dark until 100 us
 Vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 20u {vdd})
@@ -12,8 +12,8 @@ Vclock clock 0 pulse({chop_start*vdd} {vdd-chop_start*vdd} 0 2n 2n {(chop_start+
 Rclock clock chop 200
 
 * front end, 1 kohm per side, with a dc differential vdiff for the small-signal benches
-Vtonep tonep 0 dc {0.9+vdiff/2} ac 0.5 sin({0.9+vdiff/2} {vs/2} {ftone})
-Vtonen tonen 0 dc {0.9-vdiff/2} ac 0.5 180 sin({0.9-vdiff/2} {-vs/2} {ftone})
+Vtonep tonep 0 dc {0.9+vdiff/2} ac {toneac} sin({0.9+vdiff/2} {vs/2} {ftone})
+Vtonen tonen 0 dc {0.9-vdiff/2} ac {toneac} 180 sin({0.9-vdiff/2} {-vs/2} {ftone})
 Rtonep tonep vsp 1k
 Rtonen tonen vsn 1k
 

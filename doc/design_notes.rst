@@ -1164,3 +1164,56 @@ with the hold gate partly on, because in the operating point the hold probe's in
 threshold and its delay capacitor has no time to act, and their pumps start up to 12.6 mV apart.
 Every sample then settles: ``startup_samples`` compares each sample's output after a supply ramp
 with the same sample started from this operating point, within 1 dB at every corner.
+
+Load pfets out of saturation at 85 C
+------------------------------------
+
+Row 3 read in the whole estimator on the drawn core, with G1 at the loads and x from the
+converter at Idc = 2 uA (``core_ac``), was 46.4 kHz at ss_hot, 41.1 kHz at tt with 85 C and
+1.62 V, and 28.9 kHz at ff with 85 C and 1.62 V. ``divider_ac`` with its stand-in for G1 read
+52.7 kHz at ss_hot on the same core. The load diode XMLB (3/2 um) mirrored its 2.3 uA about 25
+times into each load pfet, near 58 uA, which is more than the 48 uA that G1 and G2 sink from each
+load (24 uA each at tt, 22.7 uA from G1 at ff, 85 C and 1.62 V). Each load node therefore rose
+until its pfet left saturation. On the schematic XMLP had 0.23 V across it against a vdsat of
+0.17 V at tt, and 0.17 V against 0.19 V at ff, 85 C and 1.62 V. The pfets' output conductance then
+lowered R_L, most at 85 C. The stand-in sank 28 uA from each load, which kept the pfets saturated,
+and set x at 6 mV and 0.15 V common mode at every corner, so the benches built on it could not
+show the fault.
+
+``divider_ac``, ``divider_loop`` and ``core_loop`` now run the whole estimator, with G1 and x as
+the top level gives them, and ``core_bw`` is row 3 on the drawn core at 0 and 85 C and at 1.62 and
+1.98 V at each corner. The stand-in, which ``divider_settle`` and the model's divider block still
+use, sinks 24 uA, G1's current at tt.
+
+On the schematic, XMLB at 3.5, 4 and 4.5 um gave row 3 53.6, 55.2 and 54.6 kHz at ss_hot and 60.0
+to 60.6 degrees at the fast crossing and 100 uA, against 68.5 degrees with 3 um, because the
+saturated loads raise R_L at the fast corners as well. Attempts on the drawn core (``signoff sim
+signoff/divider_core.toml core_ac`` at every corner, ``core_loop`` at the fast crossing), and the
+offset row on the schematic where named:
+
+1. XMLB at 4/2 um: 49.5 kHz at ss, 85 C and 1.62 V. At ss, 0 C and 1.98 V the load nodes stood
+   0.9 V below VDD, the operating point failed gmin and source stepping, and ngspice's transient
+   fallback left y at -1.0 V with vs = 0. Not kept.
+2. XMLB at 3.5/2 um: every point converged, 50.0 kHz at ss, 85 C and 1.62 V, 50.2 degrees at the
+   fast crossing.
+3. XMLB at 3.5/2 um and the load resistors from 38 to 39 um: 51.1 kHz at ss, 85 C and 1.62 V, 48.8
+   degrees at the fast crossing. In the offset row (``signoff run``, 30 samples) sample 24 at
+   ff_cold oscillated at half the CHOP rate, y swinging 0.65 V above and 0.70 V below VCMY over the
+   last 20 us, while every other sample stayed within 34 mV. It did so with 38 um resistors and
+   with the pump nodes held, so the ripple loop is not the cause. Removing the mismatch of the
+   Gilbert cells' x pairs, or of their folding sinks, in scratch copies stopped it. G2's x-referred
+   offset stands after the x-port modulator, so the loop gain is K·(x + x_os) in one CHOP phase
+   and K·(x - x_os) in the other, and at 2 uA x is only about 6 mV. With the loads saturated the
+   gain at ff_cold rose enough for the faster phase to set off the oscillation. Not kept.
+4. XMLB at 3.25/2 um and 40 um resistors: the same sample oscillated. Not kept.
+5. XMLB at 3.25/2 um and 39 um resistors: row 3 50.6 kHz at ss, 85 C and 1.62 V and 50.8 kHz at
+   ff, 85 C and 1.62 V, 48.9 degrees at the fast crossing, and sample 24 at ff_cold within 29 mV
+   over the last 20 us (6.6 mV with the previous loads). This is the design.
+
+The pfets now carry 43 of the 48 uA at tt. On the schematic they keep 21 mV above vdsat at ff, 85 C
+and 1.62 V, the least, and 57 mV at tt and 85 C, and the drawn core's load nodes stand 0.24 to 0.69
+V below VDD over the points of ``core_bw``. Both the saturation margin at ff and 85 C and the
+stability margin at ff_cold are small, and they pull against each other through the loop gain's
+spread over the corners. A larger one needs G2's x-referred offset well below x at 2 uA (its
+folding sinks, tail sources and x pair) or a smaller spread, and stays in ``signoff/pending``
+(chopped_loop_margin) with the fast and slow crossings.

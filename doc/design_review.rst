@@ -4,8 +4,8 @@ Design review
 The faults below were found in the plan, DR1 to DR11 in a first reading against the
 specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
 the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
-with the model and the datasheet's curves, DR30 to DR36 after the divider core was drawn, and DR37 to DR42
-after the whole circuit was run on the redrawn core. Every fault was
+with the model and the datasheet's curves, DR30 to DR36 after the divider core was drawn, DR37 to DR42
+after the whole circuit was run on the redrawn core, and DR43 from row 3 in the whole circuit at 85 C. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -333,6 +333,11 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
        and an input pair of 10/0.5 um (design notes, "Row 3 with the ripple loop held"); the
        chopped step of static current at the loads shows the running loop settling.
      - divider_bw at every corner; core_bw and core_pm on the drawn core in
-       ``signoff/divider_core.toml`` (52.7 kHz at ss_hot, 53.5 degrees at ff_cold and 100 uA);
-       ``divider_settle`` at 2 and 100 uA at every corner; the fast crossing on the drawn core
-       reads 44.1 degrees (``make crossing-core``, ``signoff/pending``, crossing_divider_pm)
+       ``signoff/divider_core.toml``; ``divider_settle`` at 2 and 100 uA at every corner; the
+       fast crossing on the drawn core in ``signoff/pending`` (crossing_divider_pm)
+   * - DR43
+     - Row 3 read 28.9 kHz at ff, 85 C and 1.62 V on the drawn core: the load pfets left
+       saturation.
+     - blocks row 3
+     - Load diode 3.5 um, load resistors 39 um.
+     - ``core_bw`` at 0 and 85 C, 1.62 and 1.98 V

@@ -19,10 +19,10 @@ set g2_quad       {7 10 2}
 set g2_degen      {1 44 2}
 
 set load_p        {9.5 2 8}
-set load_ref      {3 2 1}
+set load_ref      {3.25 2 1}
 set load_mirror   {10 1 1}
 set load_sink     {2 2 1}
-set load_r_l      38
+set load_r_l      39
 set divider_r_l   36
 set feedforward_c {16 16 1}
 set output_r      {1 2}

@@ -2,7 +2,8 @@ divider recovery from dark, chopper running
 .param idc=2u
 .param b=0.25 rf=12k x={b*rf*idc}
 * num puts y at half of full scale for x = 6 mV
-.param num=15n ig1=28u
+* ig1 is g1's quad current on each load at tt
+.param num=15n ig1=24u
 .param vcmy={0.62*vdd}
 
 VDD vdd 0 {vdd}

@@ -188,7 +188,7 @@ Other targets:
 | `make pump-coupling` | the extracted divider core's capacitance from each clock net into each pump net, and each clock net's imbalance |
 | `make sense-coupling` | the extracted capacitance from the ripple loop's sense nets into each pump net, and each sense net's imbalance between ip and in |
 | `make chopped-coupling` | the same for the chopped pairs around the divider core's four choppers |
-| `make crossing-core` | the drawn core's own loop and bandwidth benches on its extracted netlist at slow_crossing and fast_crossing (`benches/crossings_core.toml`) |
+| `make crossing-core` | the loop and bandwidth benches of the whole estimator on the extracted divider core at the three crossing corners (`benches/crossings_core.toml`), the bandwidth also at 0 and 85 C and 1.62 and 1.98 V |
 | `make signoff-extracted` | the estimator's configuration with divider_core's layout key, run whole (outside CI: about 300 CPU-minutes) |
 | `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
 | `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
