@@ -18,6 +18,11 @@ Cwxn xn 0 30f
 Cwy y 0 30f
 Cwcmy vcmy 0 60f
 
+* the ripple loop's pump nodes are held for the crossover, as in divider_ac; the dc sweeps
+* do not see the capacitors
+Cholp xdut.xota.ip 0 1
+Choln xdut.xota.in 0 1
+
 * each sweep takes y from about -0.1 to 0.45 V, so INUM scales with x
 * INUM, the sweep column, carries half the numerator
 .control
