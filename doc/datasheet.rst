@@ -104,19 +104,21 @@ Electrical characteristics
 --------------------------
 
 The table is generated from the sign-off runs that it names (``make datasheet-table``), which
-were the CI runs of both configurations on a clean clone of revision cac5b96. The
-estimator's rows run on the schematic of every block with estimated wire loads. divider_core is
-drawn, passes DRC and LVS in its own configuration, and rows 2 and 3 are judged there on its
-extracted netlist (core_pm and core_bw). Row 7 compares the Verilog-A model with the transistors.
-The whole estimator on the extracted divider core (``make signoff-extracted``, outside CI) meets
-every locked row at every corner on the same revision; its figures are in the README.
+were ``signoff run`` of both configurations on revision 3600c4a, outside CI. The estimator's rows
+run on the schematic of every block with estimated wire loads. divider_core is drawn, passes DRC
+and LVS in its own configuration, and rows 2 and 3 are judged there on its extracted netlist in
+the whole estimator (core_pm and core_bw), with G1 at the loads and x from the converter. Row 3 is
+met there at every corner at 0 and 85 C and at 1.62 and 1.98 V, and missed on divider_core's
+schematic at ss_hot, which ``signoff/pending`` lists. Row 7 compares the Verilog-A model with the
+transistors. The whole estimator on the extracted divider core (``make signoff-extracted``) has
+not been run on the present core.
 
 .. include:: datasheet_table.rst
 
-Supply power at tt, Idc = 10 uA and vs = 500 mV is 442 uW without the photocurrent (power bench,
-schematic, in the table above). With the first divider core the supply current was 242 uA: 21 uA in
-bias, 35 uA in ambient_tia, 24 uA in squarer and 162 uA in divider_core. The drawn divider core
-measures 66,964 um².
+Supply power at tt, Idc = 10 uA and vs = 500 mV is 456 uW without the photocurrent (power bench,
+schematic, in the table above). The supply current is 253 uA: 21 uA in bias, 35 uA in ambient_tia,
+24 uA in squarer and 173 uA in divider_core, whose loads carry G1's quad current. The drawn divider
+core measures 84,541 um².
 
 Rows not met, and limits of use
 -------------------------------
@@ -166,7 +168,7 @@ model_law bench and committed as cards in ``model/params/CORNER.inc`` (``make fi
    * - divider
      - d y/dt = 2π·fd/(kd·xd)·(num - kd·x·y), y within y_min to y_max
      - kd, fd at xd
-     - 2.198e-5 A/V², 54.2 kHz at 5.96 mV
+     - 2.221e-5 A/V², 70.4 kHz at 5.96 mV
    * - averager
      - one RC into each output, r_avg and tau_avg
      - r_avg, tau_avg
@@ -189,10 +191,10 @@ The block runs are the converter's DC sweep and AC response with the bias cell, 
 numerator in each held CHOP phase with its outputs at the divider's load level, the divider's
 transfer at six x levels in each phase with a stand-in for G1, its range and its crossover, and the
 averager's resistance and pole. model_law then runs the ten row-1 points on the transistors and on
-the fitted model. Its worst difference is 0.32 dB at tt, 0.46 dB at ss_cold, 0.38 dB at ss_hot and
-0.24 dB at ff_cold (``make fit-model``, schematic blocks). At tt the largest is at Idc = 100 uA,
-because the model takes one kd, while G2's gain per x spreads by 0.30 to 0.47 dB over the six x
-levels of the fit.
+the fitted model. Its worst difference is 0.40 dB at tt, 0.49 dB at ss_cold, 0.23 dB at ss_hot and
+0.32 dB at ff_cold (``make fit-model``, schematic blocks). At tt the largest is at Idc = 100 uA,
+because the model takes one kd, while G2's gain per x spreads by 0.32 to 1.42 dB over the six x
+levels of the fit, the most at ss_hot.
 
 Long records on the model
 -------------------------
@@ -202,14 +204,14 @@ Both records run the model with the tt card (``make records``). Their results ar
 
 The ambient ramp holds Idc at 2 uA for 100 us, then runs three triangles from 2 to 100 uA and back,
 1 ms each way, under a 4-PPM stream (one 2-bit symbol every 2 us, 250 ns pulses of 500 mV with
-20 ns edges, seeded). Against 2·k·<v²>/Idc, the worst error after the first 100 us is 5.46 dB
+20 ns edges, seeded). Against 2·k·<v²>/Idc, the worst error after the first 100 us is 5.55 dB
 (output low) at the 2 uA turn, where the output lags the ambient. The output lags the ideal by
-18.0 us, and with that shift the rms error is 0.66 dB and the worst 3.07 dB.
+18.0 us, and with that shift the rms error is 0.70 dB and the worst 3.14 dB.
 
 The sector record runs eight instances at different vs and Idc, two of them 0.80 dB apart, each
 with its own seeded output offset (3 sigma of 2.6% of full scale). As the ambient of some sectors
-ramps and steps, the ideal best sector goes 3, 4, 6, 4, 5, 7. The pick is wrong at 9.5% of the
-sample times after the first 100 us, all within 10 to 34 us after a change of the ideal pick, and
+ramps and steps, the ideal best sector goes 3, 4, 6, 4, 5, 7. The pick is wrong at 9.4% of the
+sample times after the first 100 us, all within 10 to 33 us after a change of the ideal pick, and
 at none outside 40 us windows after each change. The worst loss is 5.05 dB of SNR, at such a
 change.
 

@@ -24,51 +24,57 @@ Sectored Receivers" (Alves, Aguiar, Santos), sections II to IV.
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in CI on a clean clone of
-revision cac5b96 (2026-12-24). Both configurations end `SIGNOFF PASS`, and the open items of
-`signoff/pending` (below) are outside their rows. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C), with the passives at the corners'
-own extremes. The estimator's rows run on the schematic of every block. divider_core is drawn and
-passes DRC and LVS, its own configuration judges rows 2 and 3 on its extracted netlist, and the
-whole estimator on it is run outside CI (below). k = 2.149e-6 A/V and a full scale of 0.269 V were
-fitted at tt by `make fit-k`. The datasheet, `doc/datasheet.rst`, gives every row's minimum,
-typical and maximum.
+The figures below come from `signoff run` of both configurations on revision 3600c4a
+(2026-12-25), run outside CI on this machine. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, 0 C), with the passives at the corners' own
+extremes. The estimator's rows run on the schematic of every block. divider_core is drawn and
+passes DRC and LVS, and its own configuration judges rows 2 and 3 on its extracted netlist in the
+whole estimator, the other blocks as schematics. divider_core ends `SIGNOFF PASS`. The estimator
+ends `SIGNOFF OPEN`, because row 3 on divider_core's schematic reads 48.6 kHz at ss_hot. The
+specification judges row 3 on the extracted core, where it is met at every corner at 0 and 85 C
+and at 1.62 and 1.98 V (core_bw), and the schematic's miss stands in `signoff/pending`. k =
+2.149e-6 A/V and a full scale of 0.269 V were fitted at tt by `make fit-k`. The datasheet,
+`doc/datasheet.rst`, gives every row's minimum, typical and maximum.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| 1 | law_idc.error_db, Idc of 2 to 100 uA | at most 2 dB | 1.72 dB | ff_cold | schematic | met |
+| 1 | law_idc.error_db, Idc of 2 to 100 uA | at most 2 dB | 1.71 dB | ff_cold | schematic | met |
 | 1 | law_vs.error_db, vs of 100 to 500 mV | at most 2 dB | 1.48 dB | ss_hot | schematic | met |
-| stretch | law_1ua.error_db | at most 2 dB | 2.19 dB | ss_hot | schematic | missed (gates nothing) |
-| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 74.0 deg | ff_cold, 100 uA | schematic | met |
-| 2 | core_loop.pm_deg at 2 and 100 uA (core_pm) | at least 50 deg | 62.3 deg | ff_cold, 100 uA | extracted core | met |
-| 3 | divider_ac.bw_khz | at least 50 kHz | 56.2 kHz | ss_hot | schematic | met |
-| 3 | divider_ac.bw_khz on the core alone (core_bw) | at least 50 kHz | 57.5 kHz | ss_hot | extracted core | met |
-| 4 | squarer_ac.bw_mhz | at least 8 MHz | 11.5 MHz | ss_cold | schematic | met |
-| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 5.25% | ss_hot | schematic | met |
-| 6 | power.supply_uw | at most 600 uW | 442 uW | tt | schematic | met |
-| 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.31 dB | tt | model and schematic | met |
-| function | function.ratio_error_db at tt | at most 2 dB | 0.38 dB | tt | schematic | met |
-| function | function.ratio_error_db | at most 2 dB | 0.42 dB | ss_cold | schematic | met |
+| stretch | law_1ua.error_db | at most 2 dB | 1.74 dB | ss_hot | schematic | met (gates nothing) |
+| 2 | divider_loop.pm_deg at 2 and 100 uA | at least 50 deg | 76.7 deg | ss_cold, 100 uA | schematic | met |
+| 2 | core_loop.pm_deg at 2 and 100 uA (core_pm) | at least 50 deg | 68.6 deg | ff_cold, 100 uA | extracted core | met |
+| 3 | divider_ac.bw_khz | at least 50 kHz | 48.6 kHz | ss_hot | schematic | missed, pending |
+| 3 | core_ac.bw_khz at 0 and 85 C, 1.62 and 1.98 V (core_bw) | at least 50 kHz | 50.6 kHz | ss, 85 C, 1.62 V | extracted core | met |
+| 4 | squarer_ac.bw_mhz | at least 8 MHz | 13.2 MHz | ss_hot | schematic | met |
+| 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 3.14% | ss_hot | schematic | met |
+| 6 | power.supply_uw | at most 600 uW | 456 uW | tt | schematic | met |
+| 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.40 dB | tt | model and schematic | met |
+| function | function.ratio_error_db at tt | at most 2 dB | 0.36 dB | tt | schematic | met |
+| function | function.ratio_error_db | at most 2 dB | 0.45 dB | ss_cold | schematic | met |
 | stability | tia_loop.pm_deg at 2 and 100 uA | at least 50 deg | 74.0 deg | ff_cold, 2 uA | schematic | met |
-| start-up | startup.error_db | at most 1 dB | 0.011 dB | ff_cold | schematic | met |
-| own | startup_samples.error_db, 30 samples at every corner | at most 1 dB | 0.15 dB | ss_hot | schematic | met |
+| start-up | startup.error_db | at most 1 dB | 0.0032 dB | ff_cold | schematic | met |
+| own | startup_samples.error_db, 30 samples at every corner | at most 1 dB | 0.11 dB | ss_hot | schematic | met |
+| own | divider_settle.ring_pct at 2 and 100 uA | at most 10% of the peak | 0.40% | ff_cold, 100 uA | schematic | met |
 | own | tia_offset.pd_offset_mv, mean plus 3 sigma of 30 samples | at most 15 mV | 1.73 mV | ss_cold | schematic | met |
 | own | tia_ramp.pd_lowest_mv, 2 to 100 uA in 10 us and back | at least 0 mV | 48.5 mV | ss_hot | schematic | met |
-| own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 5.29% | tt, 49% duty | schematic | met |
+| own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 3.11% | tt, 49% duty | schematic | met |
 
-The CI run took 22 minutes on 8 cores and 146 CPU-minutes (`time bash .ci/run`).
+Row 3 is read in the whole estimator, with G1 at the divider's loads and x from the converter at
+Idc = 2 uA (design notes, "Load pfets out of saturation at 85 C"). The last CI run, on revision
+e9c54b6, took 60.8 minutes on 8 cores and 430 CPU-minutes, over the 30 minutes and 180
+CPU-minutes that CI allows.
 
-Both planted circuit faults are caught in that run: the divider tapped one unit high fails
+Both planted circuit faults are caught in the run above: the divider tapped one unit high fails
 law_idc, and the converter wired to VCMY in place of VREFT fails model_law. The planted layout
 fault fails divider_core's LVS. Row 4 is read with the ripple loop's pump nodes held for the small
 signal (design review, DR28).
 
 The Verilog-A model, `model/snr_estimator.va`, is fitted at each corner from block runs by the
 model_law bench (`make fit-model`). Against the transistors on the ten row-1 points it differs by
-at most 0.32 dB at tt, 0.46 dB at ss_cold, 0.38 dB at ss_hot and 0.24 dB at ff_cold. On the tt
+at most 0.40 dB at tt, 0.49 dB at ss_cold, 0.23 dB at ss_hot and 0.32 dB at ff_cold. On the tt
 card, the ambient ramp record (2 to 100 uA and back under a 4-PPM stream) lags the ideal by 18 us
-and is within 3.1 dB of it with that shift, 5.5 dB without. The best-of-eight record picks the
-wrong sector at 9.5% of its sample times, all within 34 us of a change of the best sector
+and is within 3.1 dB of it with that shift, 5.6 dB without. The best-of-eight record picks the
+wrong sector at 9.4% of its sample times, all within 33 us of a change of the best sector
 (`make records`, model).
 
 The offset rows run a chopped transient of 200 us for each sample. While the OTA's output stage
@@ -79,49 +85,32 @@ filter capacitors stand on nk, and the correction pair takes the pump difference
 to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the project's own,
 `startup_samples`, runs the start-up bench on 30 mismatch samples at every corner.
 
-On the drawn divider core. `make signoff-extracted` runs the same configuration with
+On the drawn divider core. `make signoff-extracted` runs the estimator's configuration with
 divider_core's layout key, so that the core is its extracted netlist in every row and the other
-blocks are schematics. Its last run, on revision cac5b96 (2026-12-24, outside CI), met every
-locked row at every corner, and both planted circuit faults failed their rows there as well:
-
-| Row | Figure | Limit | Worst | Where |
-|---|---|---|---|---|
-| 1 | law_idc.error_db | at most 2 dB | 1.80 dB | ff_cold |
-| 1 | law_vs.error_db | at most 2 dB | 1.54 dB | ff_cold |
-| 2 | divider_loop.pm_deg | at least 50 deg | 61.9 deg | ff_cold, 100 uA |
-| 3 | divider_ac.bw_khz | at least 50 kHz | 57.5 kHz | ss_hot |
-| 4 | squarer_ac.bw_mhz | at least 8 MHz | 9.34 MHz | ss_hot |
-| 5 | offset.out_pct, 3 sigma of 30 samples | at most 6% | 5.37% | ss_hot |
-| 6 | power.supply_uw | at most 600 uW | 442 uW | tt |
-| 7 | model_law.diff_db | at most 1 dB | 0.37 dB | tt |
-| start-up | startup_samples.error_db, 30 samples | at most 1 dB | 0.14 dB | ss_hot |
-| own | offset_duty49 and offset_duty51, 3 sigma of 30 samples | at most 6% | 9.78% | tt, 49% duty |
-
-The two duty rows of the project's own were missed there, and the run takes about 300
-CPU-minutes, more than CI's whole budget, so the configuration in CI keeps divider_core's
-schematic; both stand in `signoff/pending` (extracted_core_rows). That whole run has not been
-repeated on the present core. Since then the core was redrawn three times: the ripple loop's sense
-nodes apart and with four times the sense capacitance, after which the duty rows alone read 3.57
-and 4.10% at tt on the drawn core (30 samples); the OTA resized for row 3; and the rows reordered
-for shorter wiring on the OTA's folding nodes. On the present core its own configuration meets row
-2 (53.5 deg at ff_cold and 100 uA) and row 3 (52.7 kHz at ss_hot) at every corner, while the
-fast crossing reads 44.1 deg (`make crossing-core`, in `signoff/pending`). The clock figures are
-12.8 aF into the pump pairs (`make pump-coupling`) and 71.7 aF into the chopped pairs (`make
-chopped-coupling`) at most (design notes, "Row 3 with the ripple loop held", "Ripple integrator
-leak through the sense nodes"; design review, DR36 to DR42).
+blocks are schematics. It takes about 300 CPU-minutes, more than CI's whole budget, so the
+configuration in CI keeps divider_core's schematic (`signoff/pending`, extracted_core_rows). Its
+last whole run, on revision cac5b96, read row 3 with a stand-in for G1 on an earlier core, and it
+has not been repeated on the present one. On the present core, divider_core's own configuration
+meets row 2 (core_pm, 68.6 deg at ff_cold and 100 uA) and row 3 (core_bw, 50.6 kHz at ss, 85 C and
+1.62 V, and 50.8 kHz at ff, 85 C and 1.62 V), both in the whole estimator. At the crossings (`make
+crossing-core`) row 3 reads 45.0 kHz at slow_crossing and 49.2 kHz at fast_hot_low, and the loop's
+margin 48.9 deg at fast_crossing and 100 uA, all listed in `signoff/pending`. The duty rows alone
+read 3.57 and 4.10% at tt on the core before its rows were reordered (30 samples). The clock
+figures are 12.8 aF into the pump pairs (`make pump-coupling`) and 71.7 aF into the chopped pairs
+(`make chopped-coupling`) at most (design notes, "Ripple integrator leak through the sense nodes",
+"Load pfets out of saturation at 85 C"; design review, DR36 to DR43).
 
 The supply current at tt, Idc = 10 uA and vs = 500 mV is 253 uA without the photocurrent, against
 the specification's budget of about 170 uA, and stands in `signoff/pending` (supply_budget). The
 power bench prints each block's current beside its budget as `BLOCK_amps_ua`, `BLOCK_budget_ua`
-and `BLOCK_over_ua` (`signoff sim signoff/snr_estimator.toml power --corner tt` on revision
-744e850, schematic):
+and `BLOCK_over_ua` (the power bench in the run above, schematic):
 
 | Block | Current | Budget |
 |---|---|---|
 | bias, with the passive averager | 20.6 uA | 30 uA |
 | ambient_tia, without the photocurrent | 35.0 uA | 40 uA |
 | squarer | 24.3 uA | 50 uA |
-| divider_core | 173.3 uA | 50 uA |
+| divider_core | 173.2 uA | 50 uA |
 
 G1's quad current flows from VDD through the divider's loads, so it counts in divider_core, and the
 divider's OTA carries 15 uA in its output stage, doubled for row 3. The drawn divider core measures
@@ -138,14 +127,14 @@ plot shows the drawn divider core.
 
 The output noise at Idc = 10 uA and vs = 100 mV is an estimate from .noise with CHOP held in
 each phase, since ngspice has no periodic noise analysis (`make noise`, schematic, not part of the
-sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 252% of the output at tt
-and 371% at ss_hot, and 96% and 126% without flicker noise, against the 20% aimed at. A running
+sign-off run above). Integrated from 10 Hz to 10 MHz, the worse phase is 235% of the output at tt
+and 316% at ss_hot, and 97% and 127% without flicker noise, against the 20% aimed at. A running
 chopper moves the flicker noise of the chopped devices out of the band, which held phases cannot
 show, but it leaves the white noise of the divider's loads and the Gilbert quads. The bench prints
-the white noise of each device class beside the signal, and at tt the load sources give 0.83 mV and
-the eight quad devices 1.04 mV against 2.12 mV of output. The item stands in `signoff/pending`
-(design notes, "Output noise at 10 uA and 100 mV"). The plot below is from an earlier run of the
-bench, before the divider's OTA was resized for row 3.
+the white noise of each device class beside the signal, and at tt the load sources give 0.84 mV and
+the eight quad devices 1.05 mV against 2.13 mV of output. The item stands in `signoff/pending`
+(design notes, "Output noise at 10 uA and 100 mV"). The figures and the plot below come from the
+run of revision 3600c4a.
 
 ![output noise density](doc/plots/noise.png)
 
