@@ -125,21 +125,37 @@ Rows not met, and limits of use
 
 Every item in this section stands in ``signoff/pending``, which CI prints.
 
+- Row 3 on the schematic. divider_core's schematic reads 48.6 kHz at ss_hot, against 50 kHz. The
+  specification judges row 3 on the extracted core, where core_bw meets it at every corner at 0
+  and 85 C and at 1.62 and 1.98 V, 50.6 kHz at worst.
+- Crossings of transistors and passives. In the whole estimator on the extracted core, row 3
+  reads 45.0 kHz at the slow crossing (ss, 85 C, 1.62 V, res low, cap high) and 49.2 kHz at fast
+  and hot with low supply (ff, 85 C, 1.62 V), and the divider loop has 48.9 degrees at the fast
+  crossing (ff, 0 C, 1.98 V, res high, cap low) and 100 uA (``make crossing-core``).
+- Chopped loop margin. G2's x-referred offset makes the divider loop's gain differ between the
+  CHOP phases at 2 uA. At ff_cold one of the 30 offset samples rings at half the CHOP rate (158 mV
+  peak to peak at the end of its 200 us run, decaying), and the load pfets keep only 21 mV above
+  vdsat at ff, 85 C and 1.62 V on the schematic.
 - Output noise. At Idc = 10 uA and vs = 100 mV the output noise, estimated from .noise with CHOP
-  held in each phase and integrated from 10 Hz to 10 MHz, is 225% of the output at tt and 197 to
-  299% over the corners, and 80 to 121% without flicker noise (``make noise``, schematic), against
+  held in each phase and integrated from 10 Hz to 10 MHz, is 235% of the output at tt and 210 to
+  316% over the corners, and 81 to 127% without flicker noise (``make noise``, schematic), against
   the 20% aimed at. ngspice has no periodic noise analysis, so this is an estimate. By analysis the
   white share cannot fall below about 61% at a 10 us average with the present signal current per
   standing current at the loads (design notes, "Floor of the output noise at 10 us"). A single
   reading of the output after one averager time constant is therefore not an SNR estimate at that
   point. A user averages it further, for example over a frame.
 - Extracted core. CI judges the estimator on the schematic of divider_core, since the whole run on
-  the drawn core takes about 300 CPU-minutes. On the drawn core (``make signoff-extracted``) every
-  locked row is met, and the project's rows at 49% and 51% CHOP duty read 9.78 and 9.23% of full
-  scale at tt against 6 (5.29% and 3.82% on the schematic).
-- At the fast crossing of transistors and passives the extracted divider loop has 49.9 degrees at
-  100 uA, against 50 (``make crossing-divider`` with the layout key).
-- The stretch point at Idc = 1 uA reads 2.19 dB at ss_hot (law_1ua, schematic), against 2 dB.
+  the drawn core takes about 300 CPU-minutes. That whole run has not been made on the present
+  core. The project's rows at 49% and 51% CHOP duty read 3.57 and 4.10% of full scale at tt on the
+  core before its rows were reordered (30 samples), and have not been run on the present core.
+- Supply current. 253 uA at tt without the photocurrent, against the specification's budget of
+  about 170 uA, most of it in divider_core (173 uA against 50).
+- Error budget and matching. The row-1 error is not yet split over the blocks, and the matching row
+  between sectors is not built. Copies differ in gain by 0.45 to 0.47 dB sigma at tt on an earlier
+  drawn core (design review, DR41).
+- Figures of the plan. The chopper's modulator-to-demodulator delay (7.4 to 9.1 ns against 3),
+  d·y at full scale against the quad's V_ov (0.33 at ff_cold against 0.28) and the first stage's
+  gm1·R_L (2.9 to 3.7 against 10).
 
 Model
 -----

@@ -128,7 +128,8 @@ from VREFT. The pair is now undegenerated, 100/2 pfets at 4 uA each, with long f
 (10/10 nfets) and a 30/3 load mirror, so that every device after the pair
 reaches the input divided by its transconductance ratio to the pair. Over 30 mismatch samples at
 each corner, ``tia_offset`` on the schematic gives at most 1.73 mV for mean plus three sigma of
-\|PD - VREFT\| (sigma 0.36 mV), at ss_cold.
+the magnitudes \|PD - VREFT\| of the converter alone, with an ideal reference and bias (sigma
+0.36 mV), at ss_cold.
 
 Converter slew in the ambient ramp
 ----------------------------------

@@ -55,7 +55,7 @@ and at 1.62 and 1.98 V (core_bw), and the schematic's miss stands in `signoff/pe
 | start-up | startup.error_db | at most 1 dB | 0.0032 dB | ff_cold | schematic | met |
 | own | startup_samples.error_db, 30 samples at every corner | at most 1 dB | 0.11 dB | ss_hot | schematic | met |
 | own | divider_settle.ring_pct at 2 and 100 uA | at most 10% of the peak | 0.40% | ff_cold, 100 uA | schematic | met |
-| own | tia_offset.pd_offset_mv, mean plus 3 sigma of 30 samples | at most 15 mV | 1.73 mV | ss_cold | schematic | met |
+| own | tia_offset.pd_offset_mv, \|PD - VREFT\| of the converter alone with an ideal reference and bias, mean plus 3 sigma of the magnitudes of 30 samples | at most 15 mV | 1.73 mV | ss_cold | schematic | met |
 | own | tia_ramp.pd_lowest_mv, 2 to 100 uA in 10 us and back | at least 0 mV | 48.5 mV | ss_hot | schematic | met |
 | own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 3.11% | tt, 49% duty | schematic | met |
 
