@@ -60,9 +60,9 @@ and at 1.62 and 1.98 V (core_bw), and the schematic's miss stands in `signoff/pe
 | own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 3.11% | tt, 49% duty | schematic | met |
 
 Row 3 is read in the whole estimator, with G1 at the divider's loads and x from the converter at
-Idc = 2 uA (design notes, "Load pfets out of saturation at 85 C"). The last CI run, on revision
-e9c54b6, took 60.8 minutes on 8 cores and 430 CPU-minutes, over the 30 minutes and 180
-CPU-minutes that CI allows.
+Idc = 2 uA (design notes, "Load pfets out of saturation at 85 C"). `.ci/run` on a clean clone of
+revision 80a48d8 gave the same figures in both configurations and took 23 minutes on 8 cores and
+153 CPU-minutes (`time bash .ci/run`).
 
 Both planted circuit faults are caught in the run above: the divider tapped one unit high fails
 law_idc, and the converter wired to VCMY in place of VREFT fails model_law. The planted layout
