@@ -60,9 +60,10 @@ and at 1.62 and 1.98 V (core_bw), and the schematic's miss stands in `signoff/pe
 | own | offset_duty49.out_pct and offset_duty51.out_pct | at most 6% | 3.11% | tt, 49% duty | schematic | met |
 
 Row 3 is read in the whole estimator, with G1 at the divider's loads and x from the converter at
-Idc = 2 uA (design notes, "Load pfets out of saturation at 85 C"). `.ci/run` on a clean clone of
-revision 80a48d8 gave the same figures in both configurations and took 23 minutes on 8 cores and
-153 CPU-minutes (`time bash .ci/run`).
+Idc = 2 uA (design notes, "Load pfets out of saturation at 85 C"). `.ci/run` on clean clones of
+revisions 80a48d8 and 2a20820, which differ only in this paragraph, gave the same figures in both
+configurations and took 23 and 27 minutes on 8 cores and 153 and 183 CPU-minutes (`time bash
+.ci/run`), the second over the 180 CPU-minutes that CI allows (`signoff/pending`, ci_budget).
 
 Both planted circuit faults are caught in the run above: the divider tapped one unit high fails
 law_idc, and the converter wired to VCMY in place of VREFT fails model_law. The planted layout
