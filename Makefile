@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN ?= build/signoff/snr_estimator
 CORE_RUN ?= build/signoff/divider_core
 
-.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling sense-coupling chopped-coupling crossing-core signoff-extracted datasheet-table \
+.PHONY: all validate test unit-test model layout layout-plot signoff fit-k fit-model plots sweeps sweep-gilbert sweep-gilbert-offset sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling pump-coupling sense-coupling chopped-coupling crossing-core signoff-extracted datasheet-table \
 	noise noise-plot crossings crossing-tia crossing-squarer crossing-divider crossing-function chop-stopped chop-in-step ambient-step \
 	records record-ramp record-sectors
 
@@ -60,10 +60,14 @@ plots:
 datasheet-table:
 	tclsh scripts/datasheet.tcl $(RUN) $(CORE_RUN)
 
-sweeps: sweep-gilbert sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling
+sweeps: sweep-gilbert sweep-gilbert-offset sweep-squarer sweep-tia sweep-divider sweep-divider-pm sweep-bias sweep-offset sweep-tia-offset sweep-clock-coupling
 
 sweep-gilbert:
 	tclsh scripts/sweep.tcl gilbert_linearity $(BLOCKS) gilbert_linearity --corner $(CORNERS)
+
+# G2's x-referred offset against x at Idc = 2 uA, which sets the divider loop's gain in each CHOP phase
+sweep-gilbert-offset:
+	tclsh scripts/sweep.tcl gilbert_x_offset $(BLOCKS) gilbert_x_offset --corner $(CORNERS) --samples 30
 
 sweep-squarer:
 	tclsh scripts/sweep.tcl squarer_bw $(BLOCKS) squarer_bw --corner $(CORNERS)

@@ -133,9 +133,12 @@ Every item in this section stands in ``signoff/pending``, which CI prints.
   and hot with low supply (ff, 85 C, 1.62 V), and the divider loop has 48.9 degrees at the fast
   crossing (ff, 0 C, 1.98 V, res high, cap low) and 100 uA (``make crossing-core``).
 - Chopped loop margin. G2's x-referred offset makes the divider loop's gain differ between the
-  CHOP phases at 2 uA. At ff_cold one of the 30 offset samples rings at half the CHOP rate (158 mV
-  peak to peak at the end of its 200 us run, decaying), and the load pfets keep only 21 mV above
-  vdsat at ff, 85 C and 1.62 V on the schematic.
+  CHOP phases at 2 uA. Its sigma is 6.2 to 7.6 mV against x of 5.1 to 7.0 mV at 2 uA (``make
+  sweep-gilbert-offset``, schematic), so in 10 to 13 of 30 samples at each corner one phase has a
+  gain of the wrong sign and the loop holds on its average over the CHOP period. At ff_cold one of
+  the 30 offset samples rings at half the CHOP rate (158 mV peak to peak at the end of its 200 us
+  run, decaying), and every sample of a 100-sample offset run at ff_cold stays inside y's range.
+  The load pfets keep only 21 mV above vdsat at ff, 85 C and 1.62 V on the schematic.
 - Output noise. At Idc = 10 uA and vs = 100 mV the output noise, estimated from .noise with CHOP
   held in each phase and integrated from 10 Hz to 10 MHz, is 235% of the output at tt and 210 to
   316% over the corners, and 81 to 127% without flicker noise (``make noise``, schematic), against

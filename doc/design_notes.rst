@@ -1208,13 +1208,40 @@ offset row on the schematic where named:
    gain at ff_cold rose enough for the faster phase to set off the oscillation. Not kept.
 4. XMLB at 3.25/2 um and 40 um resistors: the same sample oscillated. Not kept.
 5. XMLB at 3.25/2 um and 39 um resistors: row 3 50.6 kHz at ss, 85 C and 1.62 V and 50.8 kHz at
-   ff, 85 C and 1.62 V, 48.9 degrees at the fast crossing, and sample 24 at ff_cold within 29 mV
-   over the last 20 us (6.6 mV with the previous loads). This is the design.
+   ff, 85 C and 1.62 V, 48.9 degrees at the fast crossing. Sample 24 at ff_cold rings at half the
+   CHOP rate, from 85 mV above to 73 mV below VCMY over 180 to 200 us (6.6 mV with the previous
+   loads), and decays: 17 mV above and 5 mV below over 580 to 600 us in a scratch run of 600 us.
+   This is the design.
+6. The load resistors joined at a common node, with one more resistor from VDD to it, which lowers
+   the loads' common level by its drop without changing the differential R_L. On the schematic
+   (``divider_ac`` at every locked corner at 0 and 85 C and at 1.62 and 1.98 V), 5, 7, 10 and 20
+   um gave row 3 53.7, 54.5, 55.2 and 56.0 kHz at ss, 85 C and 1.62 V (48.6 kHz without), and 5
+   and 7 um gave 52.9 and 56.5 kHz at ff, 85 C and 1.62 V (40.0 kHz without), with every point of
+   those two met. With 10 um the operating point at ss, 0 C and 1.98 V failed (row 3 read 3.7 kHz
+   there), and so did tt, 0 C and 1.98 V with 7 um and 37 um load resistors. Sample 24 at ff_cold
+   fell into a limit cycle, y running between 0.65 V above and 0.75 V below VCMY at half the CHOP
+   rate, still there at 600 us, with every common resistor tried from 0.5 to 7 um beside the 3.25
+   um diode, with 37 or 38 um load resistors, and with the Miller capacitor at 27 um, which lowers
+   the loop gain below the design's. Holding the pump nodes, 20 pF on the common node or 100 pF on
+   lg did not stop it. With the 3 um diode and 2 um it settled, but row 3 read 26.0 to 37.0 kHz at
+   85 C. Not kept.
 
 The pfets now carry 43 of the 48 uA at tt. On the schematic they keep 21 mV above vdsat at ff, 85 C
 and 1.62 V, the least, and 57 mV at tt and 85 C, and the drawn core's load nodes stand 0.24 to 0.69
-V below VDD over the points of ``core_bw``. Both the saturation margin at ff and 85 C and the
-stability margin at ff_cold are small, and they pull against each other through the loop gain's
-spread over the corners. A larger one needs G2's x-referred offset well below x at 2 uA (its
-folding sinks, tail sources and x pair) or a smaller spread, and stays in ``signoff/pending``
-(chopped_loop_margin) with the fast and slow crossings.
+V below VDD over the points of ``core_bw``. On the schematic row 3 reads 40.0 kHz at ff, 85 C and
+1.62 V and 46.1 kHz at tt, 85 C and 1.62 V (``divider_ac``), where the drawn core meets it.
+
+What bounds the margin is G2's x-referred offset, the x at which its product vanishes. The Gilbert
+cell alone at the top level's port levels (``make sweep-gilbert-offset``, 30 samples at each
+corner) gives a sigma of 6.2 to 7.6 mV, against x of 5.1 to 7.0 mV at Idc = 2 uA (``tia_offset``),
+so in 10 to 13 of the 30 samples at each corner one CHOP phase has a loop gain of the wrong sign,
+and the loop holds only on its average over the CHOP period. Most of it comes from the folding
+sinks, 40 uA each, whose mismatch reaches x through the degeneration, where x at 2 uA steers about
+0.15 uA. Scratch copies with four and sixteen times their area at the same W/L gave 4.5 and 3.7 mV
+at tt, and their drains have 0.11 V to spare at ss, 0 C and 1.62 V, so a higher overdrive does not
+fit. With the present loads the offset row over 100 samples at ff_cold (``signoff sim
+signoff/snr_estimator.toml offset --corner ff_cold --samples 100``) kept every sample inside y's
+range, sample 24 the widest. Every change so far that moved the loads further into saturation at
+ff_cold turned that sample's ringing into the limit cycle. A larger margin needs a loop whose gain
+keeps its sign in both CHOP phases, for instance with G2's x offset trimmed well below x at 2 uA,
+and stays in ``signoff/pending`` (chopped_loop_margin) with the fast and slow crossings.

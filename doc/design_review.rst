@@ -339,5 +339,5 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - Row 3 read 28.9 kHz at ff, 85 C and 1.62 V on the drawn core: the load pfets left
        saturation.
      - blocks row 3
-     - Load diode 3.5 um, load resistors 39 um.
+     - Load diode 3.25 um, load resistors 39 um.
      - ``core_bw`` at 0 and 85 C, 1.62 and 1.98 V

@@ -164,10 +164,11 @@ Other targets:
 | `make fit-k` | fits k and full scale to the ten row-1 points at tt and 27 C and writes `benches/constants.inc` |
 | `make model` | compiles `model/snr_estimator.va` with OpenVAF into `build/model/snr_estimator.osdi` |
 | `make fit-model` | runs model_law at the four corners and writes the model's cards `model/params/CORNER.inc` |
-| `make unit-test` | the Tcl tests of the measurement, fitting and results-table code |
+| `make unit-test` | the Tcl tests of the measurement, fitting and results-table code, and of the x-offset block bench on an ideal multiplier |
 | `make plots` | the datasheet's plots in `doc/plots/` from the sign-off run in `RUN` (default `build/signoff/snr_estimator`) and from `sweeps/divider_pm.txt` (needs gnuplot) |
 | `make datasheet-table` | writes `doc/datasheet_table.rst` from the sign-off runs in `RUN` and `CORE_RUN` (default `build/signoff/divider_core`) |
 | `make sweep-gilbert` | Gilbert port linearity at each corner |
+| `make sweep-gilbert-offset` | the Gilbert cell's x-referred offset over 30 mismatch samples at each corner, at the port levels of Idc = 2 uA |
 | `make sweep-squarer` | squarer bandwidth at each corner, block level |
 | `make sweep-tia`, `make sweep-divider` | loop phase margins at 2 and 100 uA at each corner |
 | `make sweep-divider-pm` | the divider loop's phase margin at 2, 5, 14, 37 and 100 uA at each corner |
