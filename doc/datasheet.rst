@@ -110,8 +110,8 @@ and LVS in its own configuration, and rows 2 and 3 are judged there on its extra
 the whole estimator (core_pm and core_bw), with G1 at the loads and x from the converter. Row 3 is
 met there at every corner at 0 and 85 C and at 1.62 and 1.98 V, and missed on divider_core's
 schematic at ss_hot, which ``signoff/pending`` lists. Row 7 compares the Verilog-A model with the
-transistors. The whole estimator on the extracted divider core (``make signoff-extracted``) has
-not been run on the present core.
+transistors. The whole estimator on the extracted divider core (``make signoff-extracted``) is
+described under "Rows not met" below.
 
 .. include:: datasheet_table.rst
 
@@ -148,9 +148,13 @@ Every item in this section stands in ``signoff/pending``, which CI prints.
   reading of the output after one averager time constant is therefore not an SNR estimate at that
   point. A user averages it further, for example over a frame.
 - Extracted core. CI judges the estimator on the schematic of divider_core, since the whole run on
-  the drawn core takes about 300 CPU-minutes. That whole run has not been made on the present
-  core. The project's rows at 49% and 51% CHOP duty read 3.57 and 4.10% of full scale at tt on the
-  core before its rows were reordered (30 samples), and have not been run on the present core.
+  the drawn core took 447 CPU-minutes (``make signoff-extracted`` on revision a53b95a). In that run
+  offset sample 6 at ff_cold stayed in a limit cycle at half the CHOP rate, from 0.65 V above to
+  0.96 V below VCMY, so row 5 was not measured on the drawn core, and sample 10 at ss_cold swung
+  from 0.37 V above to 0.32 V below. The other locked rows were met there, row 1 at 1.88 dB at
+  ff_cold and the 49% and 51% duty rows at 5.44 and 5.16% of full scale at tt, except row 7, which
+  failed on a naming fault of the model's divider block since mended (model_law alone reads 0.19
+  dB at tt on the drawn core).
 - Supply current. 253 uA at tt without the photocurrent, against the specification's budget of
   about 170 uA, most of it in divider_core (173 uA against 50).
 - Error budget and matching. The row-1 error is not yet split over the blocks, and the matching row

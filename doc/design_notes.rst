@@ -1245,3 +1245,22 @@ range, sample 24 the widest. Every change so far that moved the loads further in
 ff_cold turned that sample's ringing into the limit cycle. A larger margin needs a loop whose gain
 keeps its sign in both CHOP phases, for instance with G2's x offset trimmed well below x at 2 uA,
 and stays in ``signoff/pending`` (chopped_loop_margin) with the fast and slow crossings.
+
+The whole estimator on the drawn core (``make signoff-extracted`` on revision a53b95a) left offset
+sample 6 at ff_cold in that limit cycle, y from 0.65 V above to 0.96 V below VCMY over 180 to 200
+us, and sample 10 at ss_cold ringing from 0.37 V above to 0.32 V below. In a scratch copy of that
+run, sample 6 does the same with the load diode at 3 um and the resistors at 38 um, the loads of
+before, so the drawn core has lost the chopped loop's margin whatever the loads, and row 5 there
+stays in ``signoff/pending`` (extracted_core_rows).
+
+Model divider block on the drawn core
+-------------------------------------
+
+In the same run model_law failed at tt, and with it the planted converter fault, which can only
+be caught where model_law passes: y did not follow the numerator in the model's divider block. The
+block holds the ripple loop's pump nodes by the schematic's names, xdut.xota.ip and xdut.xota.in,
+which the flat extracted netlist calls xdut.xota_ip and xdut.xota_in. The holds made new floating
+nodes, and every operating point of the sweeps failed. model_law now names the core's inner nets
+in the block as the netlist's divider_core has them, and fails on a net that it has under neither
+name. model_law alone reads 0.19 dB at tt on the drawn core and 0.40 dB on the schematic, as
+before (``signoff sim``, model_law at tt).

@@ -165,6 +165,31 @@ proc modelfit::divider {sweeps} {
     return [dict create kd $kd spread_db $spread load [mean $loads]]
 }
 
+# a block deck's inner nets of the core, xdut.INSTANCE.NET, named as NETLIST has them: kept where
+# the netlist's divider_core holds INSTANCE, renamed to xdut.INSTANCE_NET where it is flat, as an
+# extracted core is; a net that the netlist has under neither name fails
+proc modelfit::core_nets {deck netlist} {
+    if {![regexp -nocase {(?:^|\n)\s*\.subckt\s+divider_core\s(.*?)\n\s*\.ends} $netlist -> body]} {
+        error "the netlist has no divider_core"
+    }
+    set result ""
+    set from 0
+    foreach {whole instance net} [regexp -all -inline -indices -nocase {xdut\.(x[a-z0-9_]+)\.([a-z0-9_]+)} $deck] {
+        set name [string range $deck {*}$instance]
+        set flat ${name}_[string range $deck {*}$net]
+        if {[regexp -nocase -line "^\\s*${name}\\s" $body]} {
+            set replacement xdut.$name.[string range $deck {*}$net]
+        } elseif {[regexp -nocase "(^|\\s)${flat}(\\s|\$)" $body]} {
+            set replacement xdut.$flat
+        } else {
+            error "the netlist has no net for [string range $deck {*}$whole]"
+        }
+        append result [string range $deck $from [expr {[lindex $whole 0] - 1}]] $replacement
+        set from [expr {[lindex $whole 1] + 1}]
+    }
+    return $result[string range $deck $from end]
+}
+
 # y's range from a sweep well past full scale either way
 proc modelfit::range {rows} {
     set outputs [column $rows 1]

@@ -19,9 +19,14 @@ proc print {name value} {
 }
 
 # the deck with its title first, the models and cells after it, relative includes made absolute,
-# and any extra lines just ahead of its control block, where their .param lines win
+# any extra lines just ahead of its control block, where their .param lines win, and the core's
+# inner nets named as the netlist in extra's nets has them
 proc compose {deck prelude extra} {
-    set lines [split [string trimright [measure::read_file $deck]] \n]
+    set text [measure::read_file $deck]
+    if {[dict exists $extra nets]} {
+        set text [modelfit::core_nets $text [dict get $extra nets]]
+    }
+    set lines [split [string trimright $text] \n]
     set directory [file dirname [file normalize $deck]]
     set text [lindex $lines 0]\n[join $prelude \n]\n
     foreach line [lrange $lines 1 end] {
@@ -78,7 +83,8 @@ set vload 1.2
 set squarer [modelfit::squarer [modelfit::squarer_points [measure::read_file \
     [simulate squarer_first $benches/model/squarer_block.sp $cells [dict create params [list ".param vload=$vload"]]]/run.log]]]
 set run [simulate divider $benches/model/divider_block.sp $cells \
-    [dict create params [list ".param ig1=[format %.6g [dict get $squarer side_current]]"]]]
+    [dict create params [list ".param ig1=[format %.6g [dict get $squarer side_current]]"] \
+        nets [measure::read_file $env(SIGNOFF_NETLIST)]]]
 set sweeps {}
 foreach phase {1 0} {
     foreach level {2u 5u 10u 14u 37u 100u} {

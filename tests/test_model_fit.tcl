@@ -181,4 +181,20 @@ test columns-wrong-scale {a file with another scale fails} -body {
     error $message
 } -returnCodes error -match glob -result {*header is not 'i-sweep'*}
 
+# the divider block's holds on the core's pump nets, against a schematic and a flat netlist
+set hold_deck "Cholp xdut.xota.ip 0 1\nCholn xdut.xota.in 0 1\n"
+
+test core-nets-schematic {a netlist whose divider_core holds XOTA keeps the hierarchical names} -body {
+    modelfit::core_nets $hold_deck ".subckt divider_core VDD Y\nXOTA VDD ln lp chop yo ibo miller_ota\n.ends divider_core\n"
+} -result "Cholp xdut.xota.ip 0 1\nCholn xdut.xota.in 0 1\n"
+
+test core-nets-flat {a flat divider_core, as extracted, takes the flattened names} -body {
+    modelfit::core_nets $hold_deck ".subckt divider_core VDD Y\nX3 xota_ip xota_nk cap\nX4 xota_in xota_nk cap\n.ends\n"
+} -result "Cholp xdut.xota_ip 0 1\nCholn xdut.xota_in 0 1\n"
+
+test core-nets-missing {a net under neither name fails, as does a netlist without divider_core} -body {
+    list [catch {modelfit::core_nets $hold_deck ".subckt divider_core VDD Y\nX3 xota_ipf xota_nk cap\nX4 xota_in xota_nk cap\n.ends\n"} first] $first \
+        [catch {modelfit::core_nets $hold_deck ".subckt squarer VDD Y\nXOTA a b c\n.ends\n"} second] $second
+} -result {1 {the netlist has no net for xdut.xota.ip} 1 {the netlist has no divider_core}}
+
 cleanupTests

@@ -88,15 +88,18 @@ to at most 5.5 mV per fF (`clock_coupling`, schematic). The start-up row of the 
 
 On the drawn divider core. `make signoff-extracted` runs the estimator's configuration with
 divider_core's layout key, so that the core is its extracted netlist in every row and the other
-blocks are schematics. It takes about 300 CPU-minutes, more than CI's whole budget, so the
-configuration in CI keeps divider_core's schematic (`signoff/pending`, extracted_core_rows). Its
-last whole run, on revision cac5b96, read row 3 with a stand-in for G1 on an earlier core, and it
-has not been repeated on the present one. On the present core, divider_core's own configuration
+blocks are schematics. It took 447 CPU-minutes and 59 minutes on 8 cores on revision a53b95a, more
+than CI's whole budget, so the configuration in CI keeps divider_core's schematic
+(`signoff/pending`, extracted_core_rows). In that run row 5 was not measured, because offset
+sample 6 at ff_cold stayed in a limit cycle at half the CHOP rate, y swinging from 0.65 V above to
+0.96 V below VCMY (`signoff/pending`, chopped_loop_margin); the other locked rows were met (row 1
+1.88 dB at ff_cold, the duty rows 5.44 and 5.16% at tt), except row 7 and the planted converter
+fault, which failed on a naming fault of the model's divider block since mended (model_law alone,
+0.19 dB at tt on the drawn core). On the present core, divider_core's own configuration
 meets row 2 (core_pm, 68.6 deg at ff_cold and 100 uA) and row 3 (core_bw, 50.6 kHz at ss, 85 C and
 1.62 V, and 50.8 kHz at ff, 85 C and 1.62 V), both in the whole estimator. At the crossings (`make
 crossing-core`) row 3 reads 45.0 kHz at slow_crossing and 49.2 kHz at fast_hot_low, and the loop's
-margin 48.9 deg at fast_crossing and 100 uA, all listed in `signoff/pending`. The duty rows alone
-read 3.57 and 4.10% at tt on the core before its rows were reordered (30 samples). The clock
+margin 48.9 deg at fast_crossing and 100 uA, all listed in `signoff/pending`. The clock
 figures are 12.8 aF into the pump pairs (`make pump-coupling`) and 71.7 aF into the chopped pairs
 (`make chopped-coupling`) at most (design notes, "Ripple integrator leak through the sense nodes",
 "Load pfets out of saturation at 85 C"; design review, DR36 to DR43).
@@ -180,7 +183,7 @@ Other targets:
 | `make sense-coupling` | the extracted capacitance from the ripple loop's sense nets into each pump net, and each sense net's imbalance between ip and in |
 | `make chopped-coupling` | the same for the chopped pairs around the divider core's four choppers |
 | `make crossing-core` | the loop and bandwidth benches of the whole estimator on the extracted divider core at the three crossing corners (`benches/crossings_core.toml`), the bandwidth also at 0 and 85 C and 1.62 and 1.98 V |
-| `make signoff-extracted` | the estimator's configuration with divider_core's layout key, run whole (outside CI: about 300 CPU-minutes) |
+| `make signoff-extracted` | the estimator's configuration with divider_core's layout key, run whole (outside CI: 447 CPU-minutes on revision a53b95a) |
 | `make noise` | the output noise estimate at Idc = 10 uA and vs = 100 mV at each corner |
 | `make noise-plot` | draws `doc/plots/noise.png`, the output noise density at tt in each held CHOP phase |
 | `make records` | both long records on the Verilog-A model, `make record-ramp` and `make record-sectors`, with the parameter card named by `RECORD_CARD` (model/params/tt.inc unless given) |
