@@ -150,7 +150,7 @@ Every item in this section stands in ``signoff/pending``, which CI prints.
 - Extracted core. CI judges the estimator on the schematic of divider_core, since the whole run on
   the drawn core took 447 CPU-minutes (``make signoff-extracted`` on revision a53b95a). In that run
   offset sample 6 at ff_cold stayed in a limit cycle at half the CHOP rate, from 0.65 V above to
-  0.96 V below VCMY, so row 5 was not measured on the drawn core, and sample 10 at ss_cold swung
+  0.96 V below VCMY, so row 5 fails on the drawn core, and sample 10 at ss_cold swung
   from 0.37 V above to 0.32 V below. The other locked rows were met there, row 1 at 1.88 dB at
   ff_cold and the 49% and 51% duty rows at 5.44 and 5.16% of full scale at tt, except row 7, which
   failed on a naming fault of the model's divider block since mended (model_law alone reads 0.19

@@ -5,7 +5,7 @@ The faults below were found in the plan, DR1 to DR11 in a first reading against 
 specification and DR12 to DR16 in a second one before any circuit was drawn, DR17 to DR27 after
 the first whole-circuit build, from its netlists, operating points and benches, and DR28 and DR29
 with the model and the datasheet's curves, DR30 to DR36 after the divider core was drawn, DR37 to DR42
-after the whole circuit was run on the redrawn core, and DR43 from row 3 in the whole circuit at 85 C. Every fault was
+after the whole circuit was run on the redrawn core, DR43 from row 3 in the whole circuit at 85 C, and DR44 from the whole run on the drawn core. Every fault was
 shown with a concrete case. The table keeps the failing case, its severity, the fix, and the test or
 run that covers it. Where a fix falls short or its cover is still to come, the item is listed in
 ``signoff/pending`` and is said so here.
@@ -341,3 +341,8 @@ run that covers it. Where a fix falls short or its cover is still to come, the i
      - blocks row 3
      - Load diode 3.25 um, load resistors 39 um.
      - ``core_bw`` at 0 and 85 C, 1.62 and 1.98 V
+   * - DR44
+     - On the drawn core, offset sample 6 at ff_cold sits in a limit cycle at half the CHOP rate.
+     - row 5 fails
+     - Not fixed yet: needs a divider loop whose gain keeps its sign in both phases.
+     - listed in ``signoff/pending`` (chopped_loop_margin, extracted_core_rows)

@@ -47,6 +47,7 @@ and at 1.62 and 1.98 V (core_bw), and the schematic's miss stands in `signoff/pe
 | 3 | core_ac.bw_khz at 0 and 85 C, 1.62 and 1.98 V (core_bw) | at least 50 kHz | 50.6 kHz | ss, 85 C, 1.62 V | extracted core | met |
 | 4 | squarer_ac.bw_mhz | at least 8 MHz | 13.2 MHz | ss_hot | schematic | met |
 | 5 | offset.out_pct, mean plus 3 sigma of 30 samples | at most 6% | 3.14% | ss_hot | schematic | met |
+| 5 | offset.out_pct on the drawn core (`make signoff-extracted`, a53b95a) | at most 6% | sample 6 in a limit cycle at half the CHOP rate | ff_cold | extracted core | missed, pending |
 | 6 | power.supply_uw | at most 600 uW | 456 uW | tt | schematic | met |
 | 7 | model_law.diff_db, model against transistors on the ten row-1 points | at most 1 dB | 0.40 dB | tt | model and schematic | met |
 | function | function.ratio_error_db at tt | at most 2 dB | 0.36 dB | tt | schematic | met |
@@ -90,7 +91,7 @@ On the drawn divider core. `make signoff-extracted` runs the estimator's configu
 divider_core's layout key, so that the core is its extracted netlist in every row and the other
 blocks are schematics. It took 447 CPU-minutes and 59 minutes on 8 cores on revision a53b95a, more
 than CI's whole budget, so the configuration in CI keeps divider_core's schematic
-(`signoff/pending`, extracted_core_rows). In that run row 5 was not measured, because offset
+(`signoff/pending`, extracted_core_rows). In that run row 5 failed at ff_cold, because offset
 sample 6 at ff_cold stayed in a limit cycle at half the CHOP rate, y swinging from 0.65 V above to
 0.96 V below VCMY (`signoff/pending`, chopped_loop_margin); the other locked rows were met (row 1
 1.88 dB at ff_cold, the duty rows 5.44 and 5.16% at tt), except row 7 and the planted converter
